@@ -1,0 +1,8 @@
+"""Bowdac bench measurements."""
+
+
+class MeasureError(ValueError):
+    """A waveform or figure that cannot be measured."""
+
+
+__all__ = ["MeasureError"]

@@ -1,0 +1,165 @@
+"""Tests for the RF measurements."""
+
+import math
+
+import numpy as np
+import pytest
+
+from bowdac_measure import MeasureError
+from bowdac_measure import rf
+
+F0 = 2.4e9
+PERIOD = 1.0 / F0
+OMEGA = 2.0 * math.pi * F0
+
+
+def uneven_grid(start, periods, points_per_period=200, seed=1):
+    # draw steps of 0.2 to 1.8 times the mean, as a transient takes them
+    rng = np.random.default_rng(seed)
+    count = int(periods * points_per_period)
+    steps = rng.uniform(0.2, 1.8, count)
+    steps *= periods * PERIOD / steps.sum()
+    return start + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def carrier(t, amplitude=0.7, phase_deg=30.0, offset=0.3):
+    # add a DC offset and a third harmonic to the fundamental
+    return (
+        offset
+        + amplitude * np.cos(OMEGA * t + math.radians(phase_deg))
+        + 0.2 * np.cos(3 * OMEGA * t - 1.0)
+    )
+
+
+def test_fundamental_amplitude_and_phase():
+    t = uneven_grid(1.013e-9, 12.37)
+    phasor = rf.fundamental(t, carrier(t), F0, 10)
+    assert abs(phasor) == pytest.approx(0.7, rel=5e-4)
+    assert math.degrees(np.angle(phasor)) == pytest.approx(30.0, abs=0.05)
+
+
+def test_fundamental_phase_sign():
+    t = uneven_grid(0.0, 6.0)
+    phasor = rf.fundamental(t, 0.5 * np.sin(OMEGA * t), F0, 5)
+    assert abs(phasor) == pytest.approx(0.5, rel=5e-4)
+    assert math.degrees(np.angle(phasor)) == pytest.approx(-90.0, abs=0.05)
+
+
+def test_fundamental_takes_the_last_cycles():
+    t = uneven_grid(0.0, 20.0)
+    amplitude = np.where(t < 14 * PERIOD, 0.2, 0.9)
+    phasor = rf.fundamental(t, carrier(t, amplitude=amplitude), F0, 5)
+    assert abs(phasor) == pytest.approx(0.9, rel=5e-4)
+
+
+def test_fundamental_exact_on_piecewise_linear_waveform():
+    # compare a coarse, uneven record with a dense resampling of the same lines
+    rng = np.random.default_rng(7)
+    t = uneven_grid(0.0, 4.0, points_per_period=12, seed=3)
+    v = rng.normal(size=t.size)
+    dense = np.linspace(t[-1] - 3 * PERIOD, t[-1], 600001)
+    values = np.interp(dense, t, v) * np.exp(-1j * OMEGA * dense)
+    reference = 2.0 * np.trapezoid(values, dense) / (3 * PERIOD)
+    assert rf.fundamental(t, v, F0, 3) == pytest.approx(reference, abs=1e-7)
+
+
+def test_cycle_phasors_follow_the_envelope():
+    t = uneven_grid(0.0, 16.0)
+    amplitude = np.where(t < 9 * PERIOD, 0.2, 0.6)
+    phasors = rf.cycle_phasors(t, carrier(t, amplitude=amplitude), F0, 1.0 * PERIOD)
+    assert phasors.size == 15
+    expected = np.where(np.arange(1, 16) < 9, 0.2, 0.6)
+
+    # skip the cycle whose last line segment straddles the step
+    steady = np.arange(15) != 7
+    np.testing.assert_allclose(np.abs(phasors[steady]), expected[steady], rtol=1e-3)
+    assert 0.2 < abs(phasors[7]) < 0.21
+    np.testing.assert_allclose(np.degrees(np.angle(phasors[steady])), 30.0, atol=0.05)
+
+
+def test_mean_over_whole_periods():
+    t = uneven_grid(0.0, 8.0)
+    x = np.where(t < 3 * PERIOD, 5.0, carrier(t))
+    assert rf.mean_over(t, x, F0, 5) == pytest.approx(0.3, abs=2e-4)
+
+    # average a half-wave rectified sine, which gives its peak over pi
+    rectified = np.maximum(np.cos(OMEGA * t), 0.0) * 0.04
+    assert rf.mean_over(t, rectified, F0, 4) == pytest.approx(0.04 / math.pi, rel=1e-3)
+
+
+def test_peak_and_trough_over_last_cycles():
+    t = uneven_grid(0.0, 8.0)
+    x = 0.3 + 0.7 * np.cos(OMEGA * t)
+    x[t < 2 * PERIOD] += 3.0
+    assert rf.peak_over(t, x, F0, 5) == pytest.approx(1.0, abs=1e-3)
+    assert rf.trough_over(t, x, F0, 5) == pytest.approx(-0.4, abs=1e-3)
+
+    # add a spike and a dip inside the window
+    x[np.argmin(np.abs(t - 6.2 * PERIOD))] = 1.8
+    x[np.argmin(np.abs(t - 4.7 * PERIOD))] = -1.1
+    assert rf.peak_over(t, x, F0, 5) == pytest.approx(1.8)
+    assert rf.trough_over(t, x, F0, 5) == pytest.approx(-1.1)
+
+
+def test_dbm():
+    assert rf.dbm(1.0, 50.0) == pytest.approx(10.0)
+    assert rf.dbm(0.7, 50.0) == pytest.approx(6.9020, abs=1e-4)
+    assert rf.dbm(1.0, 25.0) == pytest.approx(13.0103, abs=1e-4)
+
+
+def test_drain_efficiency():
+    assert rf.drain_efficiency_pct(10e-3, 0.8, 30e-3) == pytest.approx(41.6667, abs=1e-3)
+    assert rf.drain_efficiency_pct(6e-3, 0.72, 25e-3) == pytest.approx(33.3333, abs=1e-3)
+
+
+@pytest.mark.parametrize("cycles", [0, -1, 2.5, 13, None, "3", True])
+def test_fundamental_refuses_bad_cycles(cycles):
+    t = uneven_grid(0.0, 12.37)
+    with pytest.raises(MeasureError):
+        rf.fundamental(t, carrier(t), F0, cycles)
+
+
+def test_refuses_garbled_records():
+    t = uneven_grid(0.0, 6.0)
+    v = carrier(t)
+    bad = v.copy()
+    bad[100] = np.nan
+    reversed_steps = t.copy()
+    reversed_steps[[50, 51]] = reversed_steps[[51, 50]]
+    cases = [
+        (t, bad, F0), (reversed_steps, v, F0), (t, v[:-1], F0), (t[:1], v[:1], F0),
+        (None, v, F0), (t, ["a"] * t.size, F0), (t, v + 0j, F0), (t, v, -F0),
+        (t, v, 0.0), (t, v, np.nan), (t, v, F0 * 1000),
+    ]
+    for times, values, frequency in cases:
+        with pytest.raises(MeasureError):
+            rf.fundamental(times, values, frequency, 3)
+        with pytest.raises(MeasureError):
+            rf.mean_over(times, values, frequency, 3)
+        with pytest.raises(MeasureError):
+            rf.peak_over(times, values, frequency, 3)
+    with pytest.raises(MeasureError):
+        rf.trough_over(t, v, F0, 7)
+
+
+def test_cycle_phasors_refuses_bad_start():
+    t = uneven_grid(0.0, 6.0)
+    for start in [-PERIOD, t[-1], t[-1] - 0.5 * PERIOD, np.nan]:
+        with pytest.raises(MeasureError):
+            rf.cycle_phasors(t, carrier(t), F0, start)
+
+
+@pytest.mark.parametrize("peak, resistance", [(0.0, 50.0), (-0.7, 50.0), (0.7, 0.0), (np.nan, 50.0)])
+def test_dbm_refuses_bad_values(peak, resistance):
+    with pytest.raises(MeasureError):
+        rf.dbm(peak, resistance)
+
+
+@pytest.mark.parametrize(
+    "power, volts, amps",
+    [(10e-3, 0.8, -30e-3), (10e-3, 0.8, 0.0), (10e-3, 0.0, 30e-3), (0.0, 0.8, 30e-3),
+     (30e-3, 0.8, 30e-3), (np.nan, 0.8, 30e-3), (None, 0.8, 30e-3)],
+)
+def test_drain_efficiency_refuses_bad_values(power, volts, amps):
+    with pytest.raises(MeasureError):
+        rf.drain_efficiency_pct(power, volts, amps)
