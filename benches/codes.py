@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""Codes testbench"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bowdac_measure import MeasureError, linearity, rf, waveform
+
+F0 = 2.4e9
+CODES = [31, 0, 4, 8, 12, 16, 20, 24, 28]
+CYCLES = 20
+WINDOW = 5
+SETTLE_PCT_FS = 0.5
+R_OUT = 50.0
+STRESS = {"vdd": 1.32, "vpa": 0.88, "vcas": 1.8}
+STRESS_CODES = [31, 24]
+
+# cells whose inner nodes are probed, one per segment
+PROBED = [0, 8, 16, 30]
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VPA", "SIGNOFF_VCAS"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"codes: missing {', '.join(missing)}; run this bench through signoff")
+    if not STDCELLS.is_file():
+        raise SystemExit(f"codes: no standard-cell netlist at {STDCELLS}")
+    return {name: os.environ[name] for name in names}
+
+
+def stress_header(folder):
+    """Fast process at 85 C with the highest supplies, which no locked corner holds."""
+    models = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
+    lines = [f".lib {models / 'cornerMOSlv.lib'} mos_ff", f".lib {models / 'cornerMOShv.lib'} mos_ff",
+             f".lib {models / 'cornerRES.lib'} res_bcs", f".lib {models / 'cornerCAP.lib'} cap_bcs",
+             ".temp 85", f".param vdd={STRESS['vdd']} vpa={STRESS['vpa']} vcas={STRESS['vcas']}"]
+    path = folder / "stress_header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def deck(code, env):
+    lines = [
+        f"* codes testbench, code {code}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'cells/bowdac_core.sp'}",
+        f".include {ROOT / 'benches/load.inc'}",
+        f".include {ROOT / 'benches/sources.inc'}",
+        f".include {STDCELLS}",
+        ".option method=gear reltol=1e-3",
+        "",
+        "* supplies, clock and load",
+        "vdd vdd 0 {vdd}",
+        "vctl vctl 0 {vdd}",
+        "vvpa vpa 0 {vpa}",
+        "vvcas quiet 0 {vcas}",
+        "xfeed quiet vcas bias_feed",
+        "xclock rfclk 0 clock_source",
+        "xload drain vpa out 0 offchip_load",
+        "rforce force 0 10meg",
+        "rsense sense 0 10meg",
+        "",
+        "* enables from standard-cell outputs",
+    ]
+    for k in range(31):
+        level = "vctl" if k < code else "0"
+        lines.append(f"xen{k} en{k} {level} vctl 0 sg13g2_buf_1")
+    lines += [
+        "xhold hold 0 vctl 0 sg13g2_buf_1",
+        "xtg tg_en 0 vctl 0 sg13g2_buf_1",
+        "",
+        "xcore rfclk hold tg_en " + " ".join(f"en{k}" for k in range(31)) + " drain force sense vdd vcas 0 bowdac_core",
+        "",
+        f".tran 1p {CYCLES / F0:.6e} 0 2p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    probes = ["v(out)", "v(drain)", "i(vdd)", "v(vcas)", "i(vvpa)"]
+    for k in PROBED:
+        probes += [f"v(xcore.xarray.xcell{k}.mid)", f"v(xcore.xarray.xcell{k}.tail)", f"v(xcore.xarray.xcell{k}.gate)"]
+    lines += [f"wrdata code{code}.txt " + " ".join(probes), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(code, env, folder):
+    path = folder / f"code{code}.sp"
+    path.write_text(deck(code, env))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"code{code}.log").write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or "Timestep too small" in text or "simulation(s) aborted" in text:
+        raise SystemExit(f"codes: ngspice failed at code {code}; see {folder / f'code{code}.log'}")
+    return waveform.read_table(folder / f"code{code}.txt")
+
+
+def measure(table, vdd, vpa):
+    t = waveform.column(table, "time")
+    out = waveform.column(table, "v(out)")
+    phasor = rf.fundamental(t, out, F0, WINDOW)
+
+    # previous window for the settling check
+    earlier = t < t[-1] - WINDOW / F0 + 1e-15
+    before = rf.fundamental(t[earlier], out[earlier], F0, WINDOW)
+
+    vpa_amps = -rf.mean_over(t, waveform.column(table, "i(vvpa)"), F0, WINDOW)
+    vdd_amps = -rf.mean_over(t, waveform.column(table, "i(vdd)"), F0, WINDOW)
+    figures = {
+        "phasor": phasor,
+        "drift": abs(abs(phasor) - abs(before)),
+        "supply_w": vpa * vpa_amps,
+        "driver_w": vdd * vdd_amps,
+        "drain_peak": rf.peak_over(t, waveform.column(table, "v(drain)"), F0, WINDOW),
+        "vcas_ripple": rf.peak_over(t, waveform.column(table, "v(vcas)"), F0, WINDOW)
+        - rf.trough_over(t, waveform.column(table, "v(vcas)"), F0, WINDOW),
+    }
+
+    # lv drain and cascode stress over the probed cells
+    lv_peak = 0.0
+    cascode_vds = 0.0
+    recent = t >= t[-1] - WINDOW / F0
+    for k in PROBED:
+        mid = waveform.column(table, f"v(xcore.xarray.xcell{k}.mid)")
+        tail = waveform.column(table, f"v(xcore.xarray.xcell{k}.tail)")
+        gate = waveform.column(table, f"v(xcore.xarray.xcell{k}.gate)")
+        lv_peak = max(lv_peak, rf.peak_over(t, mid, F0, WINDOW))
+        on = recent & (gate > 0.5 * vdd)
+        if on.any():
+            cascode_vds = max(cascode_vds, float(np.max(tail[on] - mid[on])))
+    figures["lv_peak"] = lv_peak
+    figures["cascode_vds"] = cascode_vds
+    return figures
+
+
+def stress(env, folder):
+    env = dict(env, SIGNOFF_HEADER=str(stress_header(folder)))
+    results = []
+    for code in STRESS_CODES:
+        log(f"codes: stress run at ff, 85 C, code {code}")
+        results.append(measure(simulate(code, env, folder), STRESS["vdd"], STRESS["vpa"]))
+    print(f"drain_peak_v = {max(item['drain_peak'] for item in results):.6g}")
+    print(f"lv_peak_v = {max(item['lv_peak'] for item in results):.6g}")
+    print(f"cascode_vds_peak_v = {max(item['cascode_vds'] for item in results):.6g}")
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    if sys.argv[1:] == ["--stress"]:
+        stress(env, folder)
+        return
+    vdd = float(env["SIGNOFF_VDD"])
+    vpa = float(env["SIGNOFF_VPA"])
+    results = {}
+    for code in CODES:
+        log(f"codes: simulating code {code}")
+        results[code] = measure(simulate(code, env, folder), vdd, vpa)
+        item = results[code]
+        log(f"codes: code {code:2d} amplitude {abs(item['phasor']):.4f} V phase {np.degrees(np.angle(item['phasor'])):7.2f} deg "
+            f"supply {1e3 * item['supply_w']:.2f} mW drain peak {item['drain_peak']:.2f} V")
+
+    full_scale = abs(results[31]["phasor"])
+    if full_scale <= 0:
+        raise SystemExit("codes: no output at code 31")
+    for code, item in results.items():
+        if item["drift"] > SETTLE_PCT_FS / 100 * full_scale:
+            raise SystemExit(f"codes: code {code} has not settled, its last two windows differ by "
+                             f"{100 * item['drift'] / full_scale:.2f} % of full scale")
+
+    codes = sorted(results)
+    amplitudes = [abs(results[code]["phasor"]) for code in codes]
+    phases = [np.angle(results[code]["phasor"]) for code in codes]
+    pout_w = full_scale ** 2 / (2 * R_OUT)
+    pout16_w = abs(results[16]["phasor"]) ** 2 / (2 * R_OUT)
+    try:
+        figures = {
+            "pout_dbm": rf.dbm(full_scale, R_OUT),
+            "de31_pct": rf.drain_efficiency_pct(pout_w, vpa, results[31]["supply_w"] / vpa),
+            "de16_pct": rf.drain_efficiency_pct(pout16_w, vpa, results[16]["supply_w"] / vpa),
+            "inl_pct_fs": linearity.inl_pct_fs(codes, amplitudes),
+            "pm_spread_deg": linearity.phase_spread_deg(codes, phases),
+            "min_step_ratio": linearity.min_step_ratio(codes, amplitudes),
+            "driver_mw": 1e3 * results[31]["driver_w"],
+            "drain_peak_v": max(item["drain_peak"] for item in results.values()),
+            "lv_peak_v": max(item["lv_peak"] for item in results.values()),
+            "cascode_vds_peak_v": max(item["cascode_vds"] for item in results.values()),
+            "vcas_ripple_mv": 1e3 * max(item["vcas_ripple"] for item in results.values()),
+        }
+    except MeasureError as error:
+        raise SystemExit(f"codes: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,13 @@
+* Bench sources
+
+* 0 dBm available from 50 ohm at 2.4 GHz
+.subckt clock_source rfclk vss
+vsine open vss sin(0 0.632 2.4g)
+rsource open rfclk 50
+.ends clock_source
+
+* Highest vcas source impedance that the core allows: 5 ohm and 1 nH of bond wire
+.subckt bias_feed quiet vcas
+rfeed quiet wire 5
+lfeed wire vcas 1n
+.ends bias_feed
