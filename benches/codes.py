@@ -2,6 +2,7 @@
 """Codes testbench"""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,12 +13,13 @@ from bowdac_measure import MeasureError, linearity, rf, waveform
 
 F0 = 2.4e9
 CODES = [31, 0, 4, 8, 12, 16, 20, 24, 28]
-CYCLES = 20
-WINDOW = 5
+CYCLES = 12
+WINDOW = 3
 SETTLE_PCT_FS = 0.5
 R_OUT = 50.0
 STRESS = {"vdd": 1.32, "vpa": 0.88, "vcas": 1.8}
 STRESS_CODES = [31, 24]
+CPU_SECONDS = {}
 
 # cells whose inner nodes are probed, one per segment
 PROBED = [0, 8, 16, 30]
@@ -84,7 +86,7 @@ def deck(code, env):
         "",
         "xcore rfclk hold tg_en " + " ".join(f"en{k}" for k in range(31)) + " drain force sense vdd vcas 0 bowdac_core",
         "",
-        f".tran 1p {CYCLES / F0:.6e} 0 2p",
+        f".tran 2p {CYCLES / F0:.6e} 0 4p",
         ".control",
         "run",
         "set wr_singlescale",
@@ -100,7 +102,10 @@ def deck(code, env):
 def simulate(code, env, folder):
     path = folder / f"code{code}.sp"
     path.write_text(deck(code, env))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_SECONDS[code] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     (folder / f"code{code}.log").write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
     if result.returncode != 0 or "Timestep too small" in text or "simulation(s) aborted" in text:
@@ -170,6 +175,7 @@ def main():
         log(f"codes: simulating code {code}")
         results[code] = measure(simulate(code, env, folder), vdd, vpa)
         item = results[code]
+        log(f"codes: code {code:2d} took {CPU_SECONDS[code]:.1f} s of CPU")
         log(f"codes: code {code:2d} amplitude {abs(item['phasor']):.4f} V phase {np.degrees(np.angle(item['phasor'])):7.2f} deg "
             f"supply {1e3 * item['supply_w']:.2f} mW drain peak {item['drain_peak']:.2f} V")
 
@@ -199,6 +205,7 @@ def main():
             "lv_peak_v": max(item["lv_peak"] for item in results.values()),
             "cascode_vds_peak_v": max(item["cascode_vds"] for item in results.values()),
             "vcas_ripple_mv": 1e3 * max(item["vcas_ripple"] for item in results.values()),
+            "code_cpu_s": max(CPU_SECONDS.values()),
         }
     except MeasureError as error:
         raise SystemExit(f"codes: {error}")

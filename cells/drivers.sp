@@ -8,13 +8,13 @@ xpa nd ck vdd vdd sg13_lv_pmos w={0.06u*n} l=0.13u
 xpb nd en vdd vdd sg13_lv_pmos w={0.06u*n} l=0.13u
 xna nd ck stack vss sg13_lv_nmos w={0.06u*n} l=0.13u  $ stacked pair as wide as the pmos
 xnb stack en vss vss sg13_lv_nmos w={0.06u*n} l=0.13u
-xcd nd vss cap_cmim w={cdel} l={cdel}  $ segment clock offset
 
 * taper of about 3 a stage up to the final inverter of the cell
-xp1 n1 nd vdd vdd sg13_lv_pmos w={0.07u*n} l=0.13u
-xn1 n1 nd vss vss sg13_lv_nmos w={0.035u*n} l=0.13u
-xp2 dr n1 vdd vdd sg13_lv_pmos w={0.2u*n} l=0.13u
-xn2 dr n1 vss vss sg13_lv_nmos w={0.1u*n} l=0.13u
+xp1 n1 nd vdd vdd sg13_lv_pmos w={0.09u*n} l=0.13u
+xn1 n1 nd vss vss sg13_lv_nmos w={0.045u*n} l=0.13u
+xcd n1 vss cap_cmim w={cdel} l={cdel}  $ segment clock offset
+xp2 dr n1 vdd vdd sg13_lv_pmos w={0.22u*n} l=0.13u
+xn2 dr n1 vss vss sg13_lv_nmos w={0.11u*n} l=0.13u
 .ends drvcell
 
 .subckt drivers ck en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 dr16 dr17 dr18 dr19 dr20 dr21 dr22 dr23 dr24 dr25 dr26 dr27 dr28 dr29 dr30 vdd vss
