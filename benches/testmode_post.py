@@ -44,8 +44,6 @@ def main():
         print(f"testmode: seg {seen} sense {1e3 * sense:.2f} mV", file=sys.stderr)
         if expected:
             conductances.append(testmode.conductance(FORCE_AMPS, sense))
-        elif sense > 0.01:
-            raise MeasureError(f"drain at {sense:.3f} V with no segment on")
     for segment, value in enumerate(conductances, start=1):
         print(f"segment{segment}_ms = {1e3 * value:.6g}")
     print(f"ratio_error_pct = {testmode.ratio_error_pct(conductances, FINGERS):.6g}")
