@@ -1,0 +1,89 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and its fix, with the run that showed
+it. Scratch runs drove the switch array and the load from ideal clock edges
+(30 ps) in place of ``clkrx`` and ``clktree``. They were used to size the array
+and are not part of the project, so their figures cannot be reproduced from
+it. Every other figure comes from the schematic through ``signoff sim`` or
+``signoff run`` as named.
+
+Ballast at 65 % of the cell on-resistance
+-----------------------------------------
+
+With the planned sizing (500 um of lv switch, 1200 um of cascode and an rppd
+ballast of 1.35 kohm a finger, about 8 ohm for the whole array), code 31 gave
+5.5 dBm and 14 % drain efficiency at tt (scratch run, ideal clock). The drain
+rested at 0.5 V through the on half, so the switch dropped most of the
+supply. The cause is the on-resistance itself: at R_L/R_on near 2 the
+conduction loss alone takes a third of the power, and the ballast also turns
+the off cells' cascode channel capacitance into a lossy load (21 mS at a drain
+of 0.1 V, from an AC run of the array alone).
+
+The ballast was cut to about a fifth of a finger's on-resistance (rppd
+1 um by 1.5 um, 460 ohm a finger) and the switch and cascode were widened.
+Corner-flat on-resistance, which the ballast was meant to give, is therefore
+mostly lost, and linearity over corners is left to the segment fit.
+
+Drain capacitance above C_D
+---------------------------
+
+With every cell off, the array alone loads the drain with 3.7 pF at 0.1 V and
+3.1 pF at 0.8 V, against a C_D of 2.84 pF for R_L = 16 ohm. The off cells'
+cascodes conduct at low drain voltage and join their channels to the drain.
+Above about 1.1 V they cut off and the array shows 0.84 pF. The shunt
+capacitor was cut from the planned 1.4 pF to 0.6 pF and L_D raised from
+0.78 nH to 1.2 nH, the best of a scratch sweep of L_D (0.78 to 1.8 nH) and
+added shunt capacitance (0 to 1.8 pF) at code 31.
+
+Driver power
+------------
+
+With 3.2 um lv fingers (about 980 um in all) the drivers drew 13.1 mW at code
+31 without the clock path (scratch run, ideal clock), over the 12 mW of the
+specification. The lv finger was narrowed to 1.2 um and the final inverter
+taper set near 3.
+
+Driver chain too slow at the slow corners
+-----------------------------------------
+
+A first driver chain had a fixed NAND2 (0.6 um PMOS) in every cell and the
+segment delay capacitor on the NAND output. At ss_hot and ss_cold the NAND
+output did not finish its edges within half a period, the following stages
+never reached the rails and the switch gate stayed high for 70 to 100 % of the
+period. The codes testbench then refused to measure (``code 31 has not
+settled``) at ss_hot and ss_cold. The NAND was scaled with the cell and the
+delay capacitor moved to the first inverter's output. With an ideal clock the
+switch gate is on for 51 to 54 % of the period at every corner.
+
+AM-PM sign
+----------
+
+The plan expected low codes to lead, so that segment 4 would take the earlier
+clock. On this circuit low codes lag at tt, because the off cells' cascode
+channel capacitance makes the load more capacitive at low drain swing.
+Segment 1 takes the earliest clock instead, and segments 2 and 3 the latest.
+
+Linearity and phase spread over corners
+---------------------------------------
+
+The finger counts (11, 13, 21 and 36 fingers a cell) were fitted to one
+transistor sweep at tt. The minimax fit over the four corners has not been
+made. The attempts recorded so far are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 1
+     - ``signoff sim signoff/bowdac.toml codes``, schematic, first full
+       circuit with the fixed-NAND drivers
+     - INL 1.79 %, spread 8.4 deg
+     - not settled
+     - not settled
+     - INL 5.50 %, spread 2.9 deg

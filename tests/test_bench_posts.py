@@ -1,0 +1,140 @@
+"""Post scripts of the step and test-mode testbenches"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bowdac_measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+F0 = 2.4e9
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def write_testmode(path, senses, states, vdd=1.2):
+    # one flat reading in each 20 ns slot
+    t = np.linspace(0, 120e-9, 2401)
+    slot = np.minimum((t // 20e-9).astype(int), 5)
+    state = np.array(states)[slot]
+    columns = {"time": t}
+    for bit in range(3):
+        columns[f"v(seg{bit})"] = vdd * ((state >> bit) & 1)
+    sense = np.array(senses)[slot]
+    columns["v(force)"] = sense + 0.1
+    columns["v(sense)"] = sense
+    columns["v(drain)"] = sense
+    write_table(path, columns)
+
+
+def run_testmode(tmp_path, monkeypatch, capsys, senses, states=(0, 1, 2, 3, 4, 0)):
+    write_testmode(tmp_path / "testmode.txt", senses, states)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    load("testmode_post").main()
+    printed = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+
+
+def exact_senses(fingers, per_finger_siemens):
+    return [0.0] + [1e-3 / (count * per_finger_siemens) for count in fingers] + [0.0]
+
+
+def test_testmode_exact_ratio(tmp_path, monkeypatch, capsys):
+    print("testmode post: segments exactly at their finger ratio")
+    module = load("testmode_post")
+    figures = run_testmode(tmp_path, monkeypatch, capsys, exact_senses(module.FINGERS, 0.5e-3))
+    assert figures["ratio_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["segment1_ms"] == pytest.approx(module.FINGERS[0] * 0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("segment", [0, 3])
+def test_testmode_one_segment_strong(tmp_path, monkeypatch, capsys, segment):
+    print(f"testmode post: segment {segment + 1} 10 % too strong")
+    module = load("testmode_post")
+    senses = exact_senses(module.FINGERS, 0.5e-3)
+    senses[segment + 1] /= 1.10
+    figures = run_testmode(tmp_path, monkeypatch, capsys, senses)
+    shares = np.array(module.FINGERS, dtype=float)
+    shares /= shares.sum()
+    expected = 100 * (1.10 / (1 + 0.10 * shares[segment]) - 1)
+    assert figures["ratio_error_pct"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_testmode_refuses_wrong_state(tmp_path, monkeypatch, capsys):
+    print("testmode post: a sequencer that skips segment 2 must fail")
+    module = load("testmode_post")
+    with pytest.raises(MeasureError, match="seg reads 3"):
+        run_testmode(tmp_path, monkeypatch, capsys, exact_senses(module.FINGERS, 0.5e-3), states=(0, 1, 3, 3, 4, 0))
+
+
+def test_testmode_refuses_high_sense(tmp_path, monkeypatch, capsys):
+    print("testmode post: a sense reading above 0.2 V must fail")
+    module = load("testmode_post")
+    senses = exact_senses(module.FINGERS, 0.5e-3)
+    senses[2] = 0.5
+    with pytest.raises(MeasureError):
+        run_testmode(tmp_path, monkeypatch, capsys, senses)
+
+
+def test_testmode_missing_file(tmp_path, monkeypatch):
+    print("testmode post: no table must fail")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(MeasureError):
+        load("testmode_post").main()
+
+
+def write_step(path, envelope_cycles):
+    # cosine at f0 whose amplitude follows the given per-cycle envelope
+    cycles = len(envelope_cycles)
+    t = np.linspace(0, cycles / F0, cycles * 200 + 1)
+    envelope = np.array(envelope_cycles)[np.minimum((t * F0).astype(int), cycles - 1)]
+    out = envelope * np.cos(2 * np.pi * F0 * t)
+    write_table(path, {"time": t, "v(out)": out, "v(drain)": 0.8 + 2 * out,
+                       "v(xdut.xcore.xarray.xcell30.mid)": 0.5 + 0.1 * out})
+
+
+def run_step(tmp_path, monkeypatch, capsys, envelope):
+    write_step(tmp_path / "step.txt", envelope)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    load("step_post").main()
+    printed = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+
+
+def test_step_settling_known(tmp_path, monkeypatch, capsys):
+    print("step post: the down step settles in 2 cycles, the up step in 4")
+    envelope = [1.0] * 12 + [0.6, 0.3, 0.16] + [0.13] * 9 + [0.5, 0.7, 0.8, 0.85, 0.87] + [0.91] * 8
+    figures = run_step(tmp_path, monkeypatch, capsys, envelope)
+    assert figures["settle_cycles"] == 4
+    assert figures["drain_peak_v"] == pytest.approx(0.8 + 2 * 1.0, rel=1e-3)
+
+
+def test_step_settling_order(tmp_path, monkeypatch, capsys):
+    print("step post: the worse step is taken when it comes first")
+    envelope = [1.0] * 12 + [0.6, 0.4, 0.3, 0.2, 0.16] + [0.13] * 7 + [0.8] + [0.91] * 12
+    figures = run_step(tmp_path, monkeypatch, capsys, envelope)
+    assert figures["settle_cycles"] == 4
+
+
+def test_step_short_record(tmp_path, monkeypatch, capsys):
+    print("step post: a record cut short must fail")
+    with pytest.raises(MeasureError):
+        run_step(tmp_path, monkeypatch, capsys, [1.0] * 20)
