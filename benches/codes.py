@@ -13,7 +13,7 @@ from bowdac_measure import MeasureError, linearity, rf, waveform
 
 F0 = 2.4e9
 CODES = [31, 0, 4, 8, 12, 16, 20, 24, 28]
-CYCLES = 12
+CYCLES = 20
 WINDOW = 3
 SETTLE_PCT_FS = 0.5
 R_OUT = 50.0

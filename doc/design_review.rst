@@ -20,11 +20,11 @@ comes from the schematic.
      - The plan corrected AM-PM with the wrong sign. It assumed that low codes
        lead and gave segment 1 the earlier clock.
      - serious
-     - Each segment's driver carries a delay capacitor (``cdel`` in
-       ``cells/drivers.sp``) fitted on the transistor sweep. On this circuit
-       low codes lag, not lead, because the off cells' cascode channels add
-       capacitance at low drain swing (row 11). Segments 2 and 3 are
-       delayed and segment 1 is the earliest.
+     - Each segment's driver carries a designed delay, set by narrowing its
+       first inverter (``slow`` in ``cells/drivers.sp``). On this circuit low
+       codes lag, not lead, because the off cells' cascode channels add
+       capacitance at low drain swing (row 11). Segment 1 takes the earliest
+       clock and segment 4 the latest.
      - ``codes.pm_spread_deg`` at every corner
    * - 2
      - A 400 um cascode saturates at the class-E peak current, so the array

@@ -56,13 +56,45 @@ settled``) at ss_hot and ss_cold. The NAND was scaled with the cell and the
 delay capacitor moved to the first inverter's output. With an ideal clock the
 switch gate is on for 51 to 54 % of the period at every corner.
 
+Delay capacitors cost driver power
+----------------------------------
+
+Segment offsets first came from cap_cmim delay capacitors on the first
+inverter's output (2.2, 7.3, 13.5 and 26.5 fF for segments 1 to 4). They
+brought the phase spread at tt from 11.8 to 3.5 degrees, but the drivers then
+drew 12.42 mW at tt, over the 12 mW limit (``signoff sim signoff/bowdac.toml
+codes --corner tt``, schematic). Narrowing each segment's first inverter
+instead (``slow`` of 1, 1.37, 1.46 and 1.56, no capacitors) cost nothing
+(10.94 mW) but left 9.6 degrees of spread, because the narrower inverter also
+unloads the NAND before it. The drivers now combine the narrowing with smaller
+capacitors (2.2, 4.1, 7.3 and 13 fF).
+
+MOS decoupling capacitor
+------------------------
+
+The vcas node first had 15 pF of cap_cmim, and the codes testbench showed
+298 mV peak to peak on vcas at code 31, tt. A 1200 um by 10 um hv NMOS added
+as a decoupling capacitor changed nothing, because its channel resistance
+(several ohms) cut it off at 2.4 GHz. One instance of 20000 um with 400 fingers
+showed only 38 fF at 2.4 GHz in an AC run, against 93 pF at 1 MHz. The
+capacitor is now 200 copies (``m``) of a 100 um by 1 um device in 10 um fingers,
+88 pF at 2.4 GHz, and the ripple is 39 mV.
+
+Settling at ss_cold
+-------------------
+
+With 12 cycles a code run, code 31 at ss_cold still drifted by 0.95 % of full
+scale between the last two three-cycle windows, and the codes testbench
+refused it. The receiver's bias network (0.22 pF and 20 kohm, 4.4 ns) is the
+slowest element. The runs were set to 20 cycles, about 50 s of CPU a code.
+
 AM-PM sign
 ----------
 
 The plan expected low codes to lead, so that segment 4 would take the earlier
 clock. On this circuit low codes lag at tt, because the off cells' cascode
 channel capacitance makes the load more capacitive at low drain swing.
-Segment 1 takes the earliest clock instead, and segments 2 and 3 the latest.
+Segment 1 takes the earliest clock instead, and segment 4 the latest.
 
 Linearity and phase spread over corners
 ---------------------------------------
@@ -87,3 +119,11 @@ made. The attempts recorded so far are listed below.
      - not settled
      - not settled
      - INL 5.50 %, spread 2.9 deg
+   * - 2
+     - ``signoff sim signoff/bowdac.toml codes --corner CORNER``, schematic,
+       scaled NAND, delay capacitors of 2.2, 5.4, 7.9 and 7.3 fF, 12 cycles a
+       code
+     - INL 2.43 %, spread 6.4 deg
+     - INL 7.97 %, spread 15.9 deg
+     - not settled
+     - INL 5.68 %, spread 13.3 deg

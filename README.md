@@ -1,0 +1,102 @@
+# Bowdac
+
+Bowdac is a 5-bit digitally controlled class-E power-amplifier branch for the
+2.4 GHz polar transmitter of a radio chip on IHP SG13G2. A 2.4 GHz clock and a
+5-bit amplitude code go in, and a bank of 31 switch cells drives an off-chip
+load network into 50 ohm. The code turns on a thermometer-coded set of cells.
+Cell width steps between four segments of 8, 8, 8 and 7 cells, so that the
+fundamental output amplitude is a straight line of the code without trim or
+predistortion (segmented nonlinear sizing, after M. Hashemi et al., "A Highly
+Linear Wideband Polar Class-E CMOS Digital Doherty Power Amplifier", IEEE
+Trans. MTT, 2019, Section V-A).
+
+Every circuit is hand-written SPICE on the kit's devices, one block to a file
+in `cells/`. The control logic is SystemVerilog in `rtl/`, synthesised onto
+the kit's standard cells by the build.
+
+## Block diagram
+
+```
+ rfclk (50 ohm) -> clkrx -> clktree ----------> drivers x31 -> array (31 cells) --> drain -> off-chip load -> 50 ohm
+                   self-biased  hold gate         AND + taper   final inverter,        |
+                   inverter       ^                  ^           lv switch, hv cascode, +-- shunt (cap_cmim)
+                                  |                  | en[30:0]  rppd ballast           +-- testgate -> force, sense
+ code[4:0] -------------------> ctrl (decoder, sequencer)
+ test_en, test_clk, test_rst_n ->  hold, tg_en, seg[2:0]
+```
+
+`bowdac_core` (`cells/bowdac_core.sp`) holds every analog block. `bowdac`
+(`cells/bowdac.sp`) is the core with `ctrl`.
+
+| Block | File | Contents |
+|---|---|---|
+| clkrx | `cells/clkrx.sp` | cap_cmim coupling, self-biased lv inverter with rppd feedback, second inverter |
+| clktree | `cells/clktree.sp` | hold gate (ck = clk or hold) and the buffer into the 31 AND inputs |
+| drivers | `cells/drivers.sp` | per cell a NAND2 and two inverters, scaled with the cell; the first inverter's width sets the segment's clock offset |
+| array | `cells/array.sp` | 31 cells of 11, 13, 21 and 36 unit fingers (segments 1 to 4): final inverter, 1.2 um lv switch finger, 3 um hv cascode finger, 460 ohm rppd ballast finger; vcas decoupling |
+| shunt | `cells/shunt.sp` | 0.6 pF cap_cmim from drain to ground |
+| testgate | `cells/testgate.sp` | force and sense gates, each two hv NMOS in series, outer gate on vcas |
+| ctrl | `rtl/ctrl.sv` | binary-to-thermometer decoder and test-mode sequencer |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rfclk | input | 2.4 GHz clock, 0 dBm from a 50 ohm source, AC-coupled on chip |
+| code[4:0] | input | amplitude code, binary, vdd levels |
+| test_en | input | test mode when high |
+| test_clk, test_rst_n | input | tester clock and active-low reset of the sequencer |
+| seg[2:0] | output | segment that conducts in test mode, 0 when none does |
+| drain | inout | switch-bank output to the off-chip load network and its dc feed |
+| force, sense | inout | test pins, connected to drain through the test gates |
+| vdd | supply | driver and logic supply, 1.08 to 1.32 V (typical 1.2 V) |
+| vcas | bias | cascode and test-gate bias, 1.8 V |
+| vss | ground | one ground for logic, drivers and the switch sources |
+
+The cascode channels exchange charge with `vcas` every RF cycle, tens of mA
+at 2.4 GHz at full code. The core decouples `vcas` locally with about 70 pF.
+The bias line that feeds it must have a source impedance no higher than 5 ohm
+in series with 1 nH, and every testbench feeds `vcas` through exactly that.
+
+The drain supply `vpa` (0.72 to 0.88 V) reaches the drain through the
+off-chip dc-feed inductor L_D and is not a port of the core. The off-chip
+network used by every testbench is `benches/load.inc`: L_D = 1.2 nH, a series
+arm of 2.61 nH and 4.14 pF, and 1.93 pF across the 50 ohm port, each at Q = 20.
+
+## Usage rules
+
+- While `rfclk` is absent, `code` must be 0 or test mode must be held in
+  reset. Otherwise the receiver rests at its trip point, the clock tree has no
+  defined level, and enabled cells conduct DC from `vpa` through L_D.
+- In test mode the tester leaves `vpa` open, forces 1 mA into `force` only
+  while `seg` is not 0 (with at most 1 V of compliance) and reads `sense`.
+  Segment conductance is 1 mA over the sensed voltage. Each rising edge of
+  `test_clk` selects the next segment (1, 2, 3, 4, then none). After
+  `test_rst_n`, and whenever `test_en` changes, no cell conducts and `seg`
+  reads 0.
+
+## Results
+
+RESULTS_TABLE
+
+## Building and testing
+
+Bowdac needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Yosys (with
+`read_slang`), Icarus Verilog, Python 3 with numpy, scipy and pytest, and the
+sign-off command `signoff`. `signoff` is the project's sign-off: only a last
+line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
+failing item stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | builds `ctrl` and runs the code sweep at the typical corner, printing its figures |
+| `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+
+`make test` is the test command of CI (`.ci/run`). CI_TIME
+
+## Documents
+
+- `doc/design_review.rst` keeps the review of the plan, with the fix and the
+  covering run for each case.
+- `doc/failures.rst` keeps each design failure, its cause and fix, and the
+  recorded attempts at the rows that are not met.
