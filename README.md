@@ -77,7 +77,30 @@ arm of 2.61 nH and 4.14 pF, and 1.93 pF across the 50 ohm port, each at Q = 20.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet). The
+typical column is from `signoff sim signoff/bowdac.toml codes --corner tt`,
+`step`, `receiver` and `testmode` (nominal, no mismatch) at tt.
+
+| Figure | Limit | tt |
+|---|---|---|
+| Peak output, code 31 | at least 9.5 dBm | 10.35 dBm |
+| Drain efficiency, code 31 | at least 30 % | 32.9 % |
+| Drain efficiency, code 16 (stretch) | at least 20 % | 16.1 % |
+| Amplitude deviation from the line | at most 4 % of full scale | 2.86 % |
+| Phase spread, codes 4 to 31 | at most 12 degrees | 3.4 degrees |
+| Smallest step over its ideal size | at least 0.5 | 0.88 |
+| Driver and clock power, code 31 | at most 12 mW | 11.5 mW |
+| Code-step settling | at most 8 RF cycles | 4 cycles |
+| Receiver phase margin | at least 45 degrees | 70.2 degrees |
+| Receiver start-up | at most 1000 ns | 87 ns |
+| Segment conductance against its ratio | within 5 % | 0.24 % |
+| Drain peak | at most 3.3 V (own goal) | 1.79 V |
+| lv switch drain peak | at most 1.32 V (own goal) | 1.09 V |
+| vcas ripple, peak to peak | at most 100 mV (own goal) | 39 mV |
+
+The rows that are not met at every corner stand in `signoff/pending` with
+their figures, and the attempts at them are recorded in `doc/failures.rst`.
+The ACPR and model-agreement rows wait for the real-number model.
 
 ## Building and testing
 
@@ -92,7 +115,7 @@ failing item stands in `signoff/pending`.
 | `make` | builds `ctrl` and runs the code sweep at the typical corner, printing its figures |
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make test` is the test command of CI (`.ci/run`). CI_TIME
+`make test` is the test command of CI (`.ci/run`). One code run takes about 50 s of CPU (`code_cpu_s`, printed by the codes testbench).
 
 ## Documents
 
