@@ -71,15 +71,17 @@ comes from the schematic.
      - serious
      - Each test gate is two hv NMOS in series with the outer gate on
        ``vcas``. The drain and lv drain peaks are held by the project's own
-       goals (3.3 V and 1.32 V).
-     - goals on ``codes``, ``step`` and ``stress``
+       rows (3.3 V and 1.32 V).
+     - rows ``drain_stress``, ``lv_stress``, ``step_stress`` and the stress
+       run's two rows
    * - 8
      - With ``rfclk`` absent the receiver rests at its trip point and enabled
        cells conduct DC.
      - moderate
      - Usage rule in the README: ``code`` is 0, or test mode is held in reset,
        while ``rfclk`` is absent.
-     - ``receiver`` testbench, run at code 0 with the clock absent
+     - row ``idle_drain_current``: the receiver testbench's operating point
+       at code 0 with the clock absent
    * - 9
      - The drawn array had no DRC or LVS.
      - moderate
@@ -109,8 +111,9 @@ comes from the schematic.
        covers that die.
      - serious
      - A stress run at ff, 85 C, vdd 1.32 V and vpa 0.88 V, codes 31 and 24,
-       is a bench of its own. Its lv drain peak is held at 1.32 V by a goal.
-     - ``stress.lv_peak_v``
+       is a testbench of its own. Its lv drain peak is held at 1.32 V by a row of
+       the project's own and measures 1.22 V.
+     - row ``lv_stress_fast_hot``
    * - 13
      - ``vcas`` carries RF current from the cascode channels and had no
        decoupling.
@@ -118,4 +121,4 @@ comes from the schematic.
      - A 15 pF cap_cmim from ``vcas`` to ``vss`` sits in the array. Every
        testbench feeds ``vcas`` through 5 ohm and 1 nH, the highest source
        impedance allowed. The README states it.
-     - ``codes.vcas_ripple_mv`` at every corner
+     - row ``vcas_ripple`` (at most 100 mV) at every corner

@@ -127,3 +127,42 @@ made. The attempts recorded so far are listed below.
      - INL 7.97 %, spread 15.9 deg
      - not settled
      - INL 5.68 %, spread 13.3 deg
+   * - 3
+     - ``signoff run signoff/bowdac.toml`` in CI, schematic, first inverters
+       narrowed with small delay capacitors, 20 cycles a code
+     - INL 2.86 %, spread 3.4 deg
+     - INL 9.38 %, spread 5.5 deg
+     - INL 6.72 %, spread 6.0 deg
+     - INL 5.62 %, spread 9.1 deg
+
+The phase spread now meets its 12 degree limit at every corner. Linearity is
+missed at three corners. The curve bows down at the slow corners, where the
+switch on-resistance is high and the nonlinear sizing overcorrects, and up at
+ff_cold. A fixed set of widths fitted over all four corners cannot bring
+9.4 % at ss_hot and 5.6 % of the other sign at ff_cold both under 4 %, so the
+next attempt needs an on-resistance that moves less with the corner (a larger
+share of ballast, which costs efficiency, or a wider cascode).
+
+Peak power and efficiency
+-------------------------
+
+The slow corners miss the power and efficiency rows. The on-resistance rises
+by about half at ss_hot and the drain supply falls to 0.72 V, while about a
+sixth of the DC power goes into charging each cascode's middle node to near
+1 V in every cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 1
+     - ``signoff run signoff/bowdac.toml`` in CI, schematic
+     - 10.35 dBm, 32.9 %
+     - 7.87 dBm, 26.4 %
+     - 9.04 dBm, 31.8 %
+     - 12.35 dBm, 38.2 %

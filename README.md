@@ -94,9 +94,9 @@ typical column is from `signoff sim signoff/bowdac.toml codes --corner tt`,
 | Receiver phase margin | at least 45 degrees | 70.2 degrees |
 | Receiver start-up | at most 1000 ns | 87 ns |
 | Segment conductance against its ratio | within 5 % | 0.24 % |
-| Drain peak | at most 3.3 V (own goal) | 1.79 V |
-| lv switch drain peak | at most 1.32 V (own goal) | 1.09 V |
-| vcas ripple, peak to peak | at most 100 mV (own goal) | 39 mV |
+| Drain peak | at most 3.3 V (own row) | 1.79 V |
+| lv switch drain peak | at most 1.32 V (own row) | 1.09 V |
+| vcas ripple, peak to peak | at most 100 mV (own row) | 39 mV |
 
 The rows that are not met at every corner stand in `signoff/pending` with
 their figures, and the attempts at them are recorded in `doc/failures.rst`.
