@@ -147,9 +147,11 @@ Peak power and efficiency
 -------------------------
 
 The slow corners miss the power and efficiency rows. The on-resistance rises
-by about half at ss_hot and the drain supply falls to 0.72 V, while about a
-sixth of the DC power goes into charging each cascode's middle node to near
-1 V in every cycle.
+by about half at ss_hot and the drain supply falls to 0.72 V. The cascodes'
+middle nodes also charge to about 1 V in every cycle (``lv_peak_v``) and are
+discharged by the switches. An estimate from about 2.5 pF of middle-node
+capacitance puts that loss near 6 mW of the 32 mW drawn at tt. It was not
+separated in a simulation.
 
 .. list-table::
    :header-rows: 1

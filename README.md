@@ -98,6 +98,30 @@ typical column is from `signoff sim signoff/bowdac.toml codes --corner tt`,
 | lv switch drain peak | at most 1.32 V (own row) | 1.09 V |
 | vcas ripple, peak to peak | at most 100 mV (own row) | 39 mV |
 
+The corner figures come from `signoff run signoff/bowdac.toml` in CI, on the
+schematic. The test-mode figure is the worst of 12 mismatch samples.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Peak output, code 31 | at least 9.5 dBm | 10.35 | 7.87 | 9.04 | 12.35 |
+| Drain efficiency, code 31 | at least 30 % | 32.9 | 26.4 | 31.8 | 38.2 |
+| Drain efficiency, code 16 (stretch) | at least 20 % | 16.1 | 11.3 | 14.4 | 21.7 |
+| Amplitude deviation, % of full scale | at most 4 | 2.86 | 9.38 | 6.72 | 5.62 |
+| Phase spread, degrees | at most 12 | 3.4 | 5.5 | 6.0 | 9.1 |
+| Smallest step over its ideal size | at least 0.5 | 0.88 | 0.78 | 0.82 | 0.70 |
+| Segment conductance error, % | at most 5 | 0.42 | 3.18 | 3.57 | 0.29 |
+| Receiver phase margin, degrees | at least 45 | 70.2 | 75.7 | 83.1 | 67.6 |
+| Receiver start-up, ns | at most 1000 | 87 | 93 | 94 | 87 |
+| Drain peak, V | at most 3.3 (own row) | 1.79 | 1.37 | 1.53 | 2.25 |
+| lv switch drain peak, V | at most 1.32 (own row) | 1.09 | 1.02 | 1.03 | 1.16 |
+| vcas ripple, mV | at most 100 (own row) | 39 | 32 | 33 | 47 |
+
+The stress run at ff, 85 C, vdd 1.32 V and vpa 0.88 V gives an lv switch
+drain peak of 1.16 V and a drain peak of 2.05 V. The test-mode error at the
+slow corners is nearly the same in every sample (2.8 to 3.6 %), so it is
+systematic rather than mismatch. The wider segments read a little lower
+conductance a finger there. Its cause has not been isolated yet.
+
 The rows that are not met at every corner stand in `signoff/pending` with
 their figures, and the attempts at them are recorded in `doc/failures.rst`.
 The ACPR and model-agreement rows wait for the real-number model.
