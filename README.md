@@ -77,29 +77,18 @@ arm of 2.61 nH and 4.14 pF, and 1.93 pF across the 50 ohm port, each at Q = 20.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). The
-typical column is from `signoff sim signoff/bowdac.toml codes --corner tt`,
-`step`, `receiver` and `testmode` (nominal, no mismatch) at tt.
+Every figure below comes from the schematic (no layout is drawn yet), in the
+CI run of `signoff run signoff/bowdac.toml`. These rows hold at the typical
+corner alone:
 
 | Figure | Limit | tt |
 |---|---|---|
-| Peak output, code 31 | at least 9.5 dBm | 10.35 dBm |
-| Drain efficiency, code 31 | at least 30 % | 32.9 % |
-| Drain efficiency, code 16 (stretch) | at least 20 % | 16.1 % |
-| Amplitude deviation from the line | at most 4 % of full scale | 2.86 % |
-| Phase spread, codes 4 to 31 | at most 12 degrees | 3.4 degrees |
-| Smallest step over its ideal size | at least 0.5 | 0.88 |
 | Driver and clock power, code 31 | at most 12 mW | 11.5 mW |
-| Code-step settling | at most 8 RF cycles | 4 cycles |
-| Receiver phase margin | at least 45 degrees | 70.2 degrees |
-| Receiver start-up | at most 1000 ns | 87 ns |
-| Segment conductance against its ratio | within 5 % | 0.24 % |
-| Drain peak | at most 3.3 V (own row) | 1.79 V |
-| lv switch drain peak | at most 1.32 V (own row) | 1.09 V |
-| vcas ripple, peak to peak | at most 100 mV (own row) | 39 mV |
+| Code-step settling through the decoder | at most 8 RF cycles | 4 cycles |
+| Drain peak through the code steps | at most 3.3 V (own row) | 1.93 V |
 
-The corner figures come from `signoff run signoff/bowdac.toml` in CI, on the
-schematic. The test-mode figure is the worst of 12 mismatch samples.
+The other rows hold at every corner. The test-mode figure is the worst of 12
+mismatch samples.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -115,6 +104,7 @@ schematic. The test-mode figure is the worst of 12 mismatch samples.
 | Drain peak, V | at most 3.3 (own row) | 1.79 | 1.37 | 1.53 | 2.25 |
 | lv switch drain peak, V | at most 1.32 (own row) | 1.09 | 1.02 | 1.03 | 1.16 |
 | vcas ripple, mV | at most 100 (own row) | 39 | 32 | 33 | 47 |
+| Drain supply current, code 0, rfclk absent, nA | at most 100000 (own row) | 15 | 17 | 0.02 | 3.4 |
 
 The stress run at ff, 85 C, vdd 1.32 V and vpa 0.88 V gives an lv switch
 drain peak of 1.16 V and a drain peak of 2.05 V. The test-mode error at the
@@ -139,7 +129,7 @@ failing item stands in `signoff/pending`.
 | `make` | builds `ctrl` and runs the code sweep at the typical corner, printing its figures |
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make test` is the test command of CI (`.ci/run`). One code run takes about 50 s of CPU (`code_cpu_s`, printed by the codes testbench).
+`make test` is the test command of CI (`.ci/run`). One code run takes about 50 s of CPU (`code_cpu_s`, printed by the codes testbench). The whole of CI took 1410 s on 8 cores (CI run of this revision, `ci: done` line).
 
 ## Documents
 
