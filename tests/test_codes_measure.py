@@ -1,0 +1,76 @@
+"""Per-code measurement of the codes testbench"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bowdac_measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+F0 = 2.4e9
+
+
+def load_codes():
+    spec = importlib.util.spec_from_file_location("codes", ROOT / "benches" / "codes.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def table(codes, mid_peaks=None, drop=None):
+    # 20 cycles on an uneven time grid
+    t = np.sort(np.concatenate([np.linspace(0, 20 / F0, 8001), np.linspace(1e-12, 20 / F0 - 1e-12, 777)]))
+    phase = 2 * np.pi * F0 * t
+    gate_on = np.cos(phase) > 0
+    columns = {
+        "time": t,
+        "v(out)": 0.9 * np.cos(phase + np.radians(30)),
+        "v(drain)": 0.8 + 1.0 * np.sin(phase),
+        "i(vdd)": np.full_like(t, -9e-3),
+        "v(vcas)": 1.8 + 0.02 * np.cos(phase),
+        "i(vvpa)": np.full_like(t, -40e-3),
+    }
+    peaks = mid_peaks or {k: 1.0 for k in codes.PROBED}
+    for k in codes.PROBED:
+        mid = np.where(gate_on, 0.05, peaks[k])
+        columns[f"v(xcore.xarray.xcell{k}.mid)"] = mid
+        columns[f"v(xcore.xarray.xcell{k}.tail)"] = mid + np.where(gate_on, 0.3, 2.0)
+        columns[f"v(xcore.xarray.xcell{k}.gate)"] = np.where(gate_on, 1.2, 0.0)
+    if drop:
+        del columns[drop]
+    return columns
+
+
+def test_known_signal():
+    print("codes measure: a 0.9 V cosine at 30 degrees with known supplies and stress")
+    codes = load_codes()
+    figures = codes.measure(table(codes), vdd=1.2, vpa=0.8)
+    assert abs(figures["phasor"]) == pytest.approx(0.9, rel=2e-3)
+    assert np.degrees(np.angle(figures["phasor"])) == pytest.approx(30, abs=0.3)
+    assert figures["drift"] < 1e-3
+    assert figures["supply_w"] == pytest.approx(0.8 * 40e-3, rel=1e-6)
+    assert figures["driver_w"] == pytest.approx(1.2 * 9e-3, rel=1e-6)
+    assert figures["drain_peak"] == pytest.approx(1.8, rel=1e-3)
+    assert figures["vcas_ripple"] == pytest.approx(0.04, rel=1e-2)
+    assert figures["lv_peak"] == pytest.approx(1.0, rel=1e-6)
+    # only the on half counts for the cascode
+    assert figures["cascode_vds"] == pytest.approx(0.3, rel=1e-6)
+
+
+@pytest.mark.parametrize("high", [0, 30])
+def test_lv_peak_worst_cell_either_order(high):
+    print(f"codes measure: the highest lv drain is in cell {high}")
+    codes = load_codes()
+    peaks = {k: 1.0 for k in codes.PROBED}
+    peaks[high] = 1.25
+    figures = codes.measure(table(codes, mid_peaks=peaks), vdd=1.2, vpa=0.8)
+    assert figures["lv_peak"] == pytest.approx(1.25, rel=1e-6)
+
+
+def test_missing_probe_fails():
+    print("codes measure: a missing supply current must fail")
+    codes = load_codes()
+    with pytest.raises(MeasureError):
+        codes.measure(table(codes, drop="i(vvpa)"), vdd=1.2, vpa=0.8)
