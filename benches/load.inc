@@ -5,7 +5,7 @@
 * folded into the match's series arm at a loaded Q near 1.
 
 .param f0=2.4e9 qpass=20 twopi=6.283185307
-.param rload=16 rout=50
+.param rout=50
 .param ld=1.2n cseries=4.14p lseries=2.61n cshunt=1.93p
 
 .subckt offchip_load drain vpa out vss

@@ -3,14 +3,14 @@
 * One switch cell of n unit fingers
 .subckt pacell dr drain vcas vdd vss n=4
 * final inverter, taper about 3 onto the switch gate
-xpf gate dr vdd vdd sg13_lv_pmos w={0.26u*n} l=0.13u ng={n}  $ weaker than twice the nmos, so the switch is on for under half the period
+xpf gate dr vdd vdd sg13_lv_pmos w={0.26u*n} l=0.13u ng={n}  $ weaker than twice the nmos, to shorten the on time at the slow corners
 xnf gate dr vss vss sg13_lv_nmos w={0.17u*n} l=0.13u ng={n}
 
 * switch and cascode, one 1.2 um and one 3 um finger a unit
 xsw mid gate vss vss sg13_lv_nmos w={1.2u*n} l=0.13u ng={n}  $ 610 ohm a finger at a 1.2 V gate, width set by driver power
 xcas tail vcas mid vss sg13_hv_nmos w={3u*n} l=0.45u ng={n}  $ 800 ohm a finger, triode at the class-E peak
 
-* ballast, about 0.2 of the finger's on-resistance
+* ballast, about a quarter of the finger's on-resistance
 xrb tail drain vss rppd w=1u l=1.5u b=0 m={n}
 .ends pacell
 

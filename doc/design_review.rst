@@ -38,14 +38,15 @@ comes from the schematic.
      - serious
      - The resonator is folded into the series arm at a loaded Q near 1. Each
        element, its value and its loss are given in ``benches/load.inc``. The
-       network passes 74 % of the drain power to 50 ohm (small-signal, at
-       2.4 GHz).
+       network passed 74 % of the drain power to 50 ohm in a scratch AC run
+       at 2.4 GHz with the planned 0.78 nH L_D. It was not run again with
+       the 1.2 nH now used.
      - ``codes.pout_dbm`` and ``codes.de31_pct`` at ss_hot
    * - 4
      - The ballast made the switches wider and broke the driver power row.
      - serious
-     - The lv switch width is set by driver power (857 um), and the ballast was
-       cut to about a fifth of the finger's on-resistance (row 11 and the
+     - The lv switch width is set by driver power (734 um), and the ballast was
+       cut to about a quarter of the finger's on-resistance (row 11 and the
        failure record).
      - ``codes.driver_mw`` at tt
    * - 5

@@ -20,7 +20,7 @@ conduction loss alone takes a third of the power, and the ballast also turns
 the off cells' cascode channel capacitance into a lossy load (21 mS at a drain
 of 0.1 V, from an AC run of the array alone).
 
-The ballast was cut to about a fifth of a finger's on-resistance (rppd
+The ballast was cut to about a quarter of a finger's on-resistance (rppd
 1 um by 1.5 um, 460 ohm a finger) and the switch and cascode were widened.
 Corner-flat on-resistance, which the ballast was meant to give, is therefore
 mostly lost, and linearity over corners is left to the segment fit.
