@@ -56,8 +56,9 @@ the kit's standard cells by the build.
 The cascode channels exchange charge with `vcas` every RF cycle, tens of mA
 at 2.4 GHz at full code. The core decouples `vcas` locally with about 100 pF:
 15 pF of cap_cmim and an hv MOS capacitor of 88 pF at 2.4 GHz (an AC run of
-the capacitor alone, recorded in `doc/failures.rst`). The bias line that feeds it must have a source impedance no higher than 5 ohm
-in series with 1 nH, and every testbench feeds `vcas` through exactly that.
+the capacitor alone, recorded in `doc/failures.rst`). The bias line that
+feeds it must have a source impedance no higher than 5 ohm in series with
+1 nH, and every testbench feeds `vcas` through exactly that.
 
 The drain supply `vpa` (0.72 to 0.88 V) reaches the drain through the
 off-chip dc-feed inductor L_D and is not a port of the core. The off-chip
