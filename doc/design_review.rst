@@ -113,13 +113,13 @@ comes from the schematic.
      - serious
      - A stress run at ff, 85 C, vdd 1.32 V and vpa 0.88 V, codes 31 and 24,
        is a testbench of its own. Its lv drain peak is held at 1.32 V by a row of
-       the project's own and measures 1.22 V.
+       the project's own and measures 1.16 V.
      - row ``lv_stress_fast_hot``
    * - 13
      - ``vcas`` carries RF current from the cascode channels and had no
        decoupling.
      - serious
-     - A 15 pF cap_cmim from ``vcas`` to ``vss`` sits in the array. Every
-       testbench feeds ``vcas`` through 5 ohm and 1 nH, the highest source
+     - The array decouples ``vcas`` to ``vss`` with 15 pF of cap_cmim and an
+       hv MOS capacitor of 88 pF at 2.4 GHz. Every testbench feeds ``vcas`` through 5 ohm and 1 nH, the highest source
        impedance allowed. The README states it.
      - row ``vcas_ripple`` (at most 100 mV) at every corner
