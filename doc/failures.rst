@@ -88,6 +88,18 @@ scale between the last two three-cycle windows, and the codes testbench
 refused it. The receiver's bias network (0.22 pF and 20 kohm, 4.4 ns) is the
 slowest element. The runs were set to 20 cycles, about 50 s of CPU a code.
 
+Test-mode reading with no segment on
+------------------------------------
+
+The test-mode post script first refused a run whose ``sense`` read above
+10 mV while ``seg`` was 0. Some mismatch samples read up to 10.8 mV there,
+and others down to -14 mV. No current is forced in that state and ``vpa`` is
+open, so the drain only holds the charge left from the state before: the
+reading says nothing about whether a cell conducts. The check was removed.
+That no cell is enabled while ``seg`` reads 0 is checked on ``en`` in the
+Icarus testbench of ``ctrl`` (``tests/cases/ctrl_tb.sv``), and the sensed
+conductance is still refused above 0.2 V in every segment state.
+
 AM-PM sign
 ----------
 
