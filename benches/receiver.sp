@@ -81,33 +81,17 @@ let zmi = ac1.v(xcore.xclkrx.mid)
 let zim = ac2.v(xcore.xclkrx.in)
 let zmm = ac2.v(xcore.xclkrx.mid)
 let loopgain = zim*(zim - zmi)/(zii*zmm - zim*zim)
-let loopmag = abs(loopgain)
-let loopphase = 180*cph(loopgain)/pi
 
-* take the phase margin at the unity-gain frequency
-* Each measure below runs only where its crossing exists, so a fault leaves no ngspice error.
-let unityphase = -1000
-if loopmag[0] > 1
-  if vecmin(loopmag) < 1
-    meas ac unity when loopmag=1 fall=1 > /dev/null
-    meas ac unityphase find loopphase at=$&unity > /dev/null
-  end
-end
-if unityphase > -1000
-  let phase_margin_deg = 180 + unityphase
-  echo "phase_margin_deg = $&phase_margin_deg"
-else
-  echo "phase margin: the loop gain does not fall through unity"
-end
+* the post script takes the phase margin from this table
+set wr_singlescale
+set wr_vecnames
+wrdata receiver_loop.txt loopgain
 
 * ramp the supply with the clock running, 24 samples a cycle
 tran $&tstep 125n
-set ramp = $curplot
 let vfinal = v(vdd)[length(v(vdd))-1]
 let stop = time[length(time)-1]
-let window = stop - 6*period
 let average = stop - 4*period
-set supply = "$&vfinal"
 
 * average the supply power over the last four cycles
 * The core has one vdd pin. At code 0 the drivers and the array are static, so the core draws
@@ -121,48 +105,8 @@ else
   echo "clock power: no supply current"
 end
 
-* find the first cycle of the full-swing run that lasts to the end
-linearize v(xcore.ck)
-let ck = v(xcore.ck)
-let cycles = floor(length(ck)/24)
-let lastbad = -1
-let k = 0
-while k < cycles
-  let cycle = ck[24*k,24*k+23]
-  if vecmax(cycle) < 0.9*$supply
-    let lastbad = k
-  end
-  if vecmin(cycle) > 0.1*$supply
-    let lastbad = k
-  end
-  let k = k + 1
-end
-let swinging = cycles - lastbad - 1
-set swing = "$&swinging"
-if swinging >= 3
-  let startup_ns = 1e9*(lastbad + 1)*period
-  echo "startup_ns = $&startup_ns"
-else
-  echo "start-up: no full-swing clock at the array"
-end
-
-* measure the duty cycle over four of the last full-swing cycles
-setplot $ramp
-let half = vfinal/2
-let rise = -1
-let fall = -1
-let last = -1
-if $swing >= 6
-  meas tran rise when v(xcore.ck)=half rise=1 td=$&window > /dev/null
-  meas tran fall when v(xcore.ck)=half fall=1 td=$&rise > /dev/null
-  meas tran last when v(xcore.ck)=half rise=5 td=$&window > /dev/null
-end
-if last > rise
-  let duty_pct = 100*4*(fall - rise)/(last - rise)
-  echo "duty_pct = $&duty_pct"
-else
-  echo "duty cycle: ck has no six full-swing cycles at the end"
-end
+* the post script takes the start-up time from this table
+wrdata receiver_ck.txt v(xcore.ck) v(vdd)
 
 * drain supply current at code 0 with rfclk absent, the receiver resting at its trip point
 op

@@ -1,4 +1,4 @@
-"""Post scripts of the step and test-mode testbenches"""
+"""Post scripts of the step, test-mode and receiver testbenches"""
 
 import importlib.util
 from pathlib import Path
@@ -138,3 +138,77 @@ def test_step_short_record(tmp_path, monkeypatch, capsys):
     print("step post: a record cut short must fail")
     with pytest.raises(MeasureError):
         run_step(tmp_path, monkeypatch, capsys, [1.0] * 20)
+
+
+def write_receiver(folder, a0=4.0, pole=50e6, swings=((50e-9, 125e-9),), vdd=1.2):
+    # return ratio a0 / (1 + j f / pole)^2: unity gain where f = pole sqrt(a0 - 1)
+    frequency = np.logspace(5, 10, 101)
+    ratio = a0 / (1 + 1j * frequency / pole) ** 2
+    with open(folder / "receiver_loop.txt", "w") as handle:
+        handle.write(" frequency loopgain loopgain\n")
+        for f, value in zip(frequency, ratio):
+            handle.write(f" {f:.12e} {value.real:.12e} {value.imag:.12e}\n")
+    # ck rests at half the supply and swings rail to rail only inside the given spans
+    t = np.linspace(0, 125e-9, 125 * 2400 // 10 + 1)
+    square = vdd * (np.sin(2 * np.pi * F0 * t + 0.3) > 0)
+    ck = np.full_like(t, vdd / 2)
+    for start, stop in swings:
+        inside = (t >= start) & (t < stop)
+        ck[inside] = square[inside]
+    write_table(folder / "receiver_ck.txt", {"time": t, "v(xcore.ck)": ck, "v(vdd)": np.minimum(1, t / 100e-9) * vdd})
+
+
+def run_receiver(tmp_path, monkeypatch, capsys, **options):
+    write_receiver(tmp_path, **options)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    load("receiver_post").main()
+    printed = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+
+
+def test_receiver_known_loop_and_startup(tmp_path, monkeypatch, capsys):
+    print("receiver post: two equal poles at a gain of 4 give 60 degrees; full swing from 50 ns")
+    figures = run_receiver(tmp_path, monkeypatch, capsys)
+    # 180 - 2 atan(sqrt(3)) = 60 degrees
+    assert figures["phase_margin_deg"] == pytest.approx(60.0, abs=0.5)
+    # swinging from cycle 120 (50 ns), the third full cycle ends at cycle 123
+    assert figures["startup_ns"] == pytest.approx(123 / F0 * 1e9, abs=1e-6)
+
+
+def test_receiver_lower_margin(tmp_path, monkeypatch, capsys):
+    print("receiver post: a gain of 10 gives 180 - 2 atan(3), 36.9 degrees")
+    figures = run_receiver(tmp_path, monkeypatch, capsys, a0=10.0)
+    assert figures["phase_margin_deg"] == pytest.approx(180 - 2 * np.degrees(np.arctan(3.0)), abs=0.5)
+
+
+@pytest.mark.parametrize("swings, cycle", [(((10e-9, 20e-9), (60e-9, 125e-9)), 144),
+                                            (((20e-9, 60e-9), (70e-9, 125e-9)), 168)])
+def test_receiver_startup_takes_the_last_run(tmp_path, monkeypatch, capsys, swings, cycle):
+    print("receiver post: a clock that drops out counts from its last full-swing run")
+    figures = run_receiver(tmp_path, monkeypatch, capsys, swings=swings)
+    assert figures["startup_ns"] == pytest.approx((cycle + 3) / F0 * 1e9, abs=1e-6)
+
+
+def test_receiver_no_clock_fails(tmp_path, monkeypatch, capsys):
+    print("receiver post: a clock that never swings gives no start-up time and fails")
+    with pytest.raises(SystemExit, match="startup_ns"):
+        run_receiver(tmp_path, monkeypatch, capsys, swings=())
+    assert "phase_margin_deg = " in capsys.readouterr().out
+
+
+def test_receiver_missing_table_fails(tmp_path, monkeypatch, capsys):
+    print("receiver post: no loop table must fail")
+    write_receiver(tmp_path)
+    (tmp_path / "receiver_loop.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="phase_margin_deg"):
+        load("receiver_post").main()
+
+
+def test_receiver_garbled_table_fails(tmp_path, monkeypatch, capsys):
+    print("receiver post: a garbled clock table must fail")
+    write_receiver(tmp_path)
+    (tmp_path / "receiver_ck.txt").write_text(" time v(xcore.ck) v(vdd)\n 0 0 0\n 1e-9 x 1.2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="startup_ns"):
+        load("receiver_post").main()
