@@ -180,3 +180,28 @@ separated in a simulation.
      - 7.87 dBm, 26.4 %
      - 9.04 dBm, 31.8 %
      - 12.35 dBm, 38.2 %
+
+Drain efficiency at code 16 (stretch)
+-------------------------------------
+
+The stretch row for drain efficiency at code 16 (at least 20 %) is met only at
+ff_cold. Its loss was not separated in a simulation. The likely shares are
+the off cells' cascode channel capacitance, which the ballast turns into a
+lossy load at low drain swing (see the first record above), and a class-E
+load tuned for full code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 1
+     - ``signoff run signoff/bowdac.toml`` in CI, schematic
+     - 16.1 %
+     - 11.3 %
+     - 14.4 %
+     - 21.7 %
