@@ -189,11 +189,18 @@ def test_receiver_startup_takes_the_last_run(tmp_path, monkeypatch, capsys, swin
     assert figures["startup_ns"] == pytest.approx((cycle + 3) / F0 * 1e9, abs=1e-6)
 
 
-def test_receiver_no_clock_fails(tmp_path, monkeypatch, capsys):
-    print("receiver post: a clock that never swings gives no start-up time and fails")
-    with pytest.raises(SystemExit, match="startup_ns"):
-        run_receiver(tmp_path, monkeypatch, capsys, swings=())
-    assert "phase_margin_deg = " in capsys.readouterr().out
+def test_receiver_no_clock_prints_no_startup(tmp_path, monkeypatch, capsys):
+    print("receiver post: a clock that never swings leaves startup_ns unprinted, so its row fails")
+    figures = run_receiver(tmp_path, monkeypatch, capsys, swings=())
+    assert "startup_ns" not in figures
+    assert "phase_margin_deg" in figures
+
+
+def test_receiver_no_loop_gain_prints_no_margin(tmp_path, monkeypatch, capsys):
+    print("receiver post: a loop gain below 1 leaves phase_margin_deg unprinted")
+    figures = run_receiver(tmp_path, monkeypatch, capsys, a0=0.5)
+    assert "phase_margin_deg" not in figures
+    assert "startup_ns" in figures
 
 
 def test_receiver_missing_table_fails(tmp_path, monkeypatch, capsys):
@@ -201,7 +208,7 @@ def test_receiver_missing_table_fails(tmp_path, monkeypatch, capsys):
     write_receiver(tmp_path)
     (tmp_path / "receiver_loop.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit, match="phase_margin_deg"):
+    with pytest.raises(MeasureError, match="receiver_loop"):
         load("receiver_post").main()
 
 
@@ -210,5 +217,5 @@ def test_receiver_garbled_table_fails(tmp_path, monkeypatch, capsys):
     write_receiver(tmp_path)
     (tmp_path / "receiver_ck.txt").write_text(" time v(xcore.ck) v(vdd)\n 0 0 0\n 1e-9 x 1.2\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit, match="startup_ns"):
+    with pytest.raises(MeasureError, match="non-number"):
         load("receiver_post").main()

@@ -102,7 +102,7 @@ mismatch samples.
 | Smallest step over its ideal size | at least 0.5 | 0.88 | 0.78 | 0.82 | 0.70 |
 | Segment conductance error, % | at most 5 | 0.42 | 3.18 | 3.57 | 0.29 |
 | Receiver phase margin, degrees | at least 45 | 70.2 | 75.7 | 83.1 | 67.6 |
-| Receiver start-up, ns | at most 1000 | 88 | 95 | 95 | 88 |
+| Receiver start-up, ns | at most 1000 | 88 | 94 | 95 | 88 |
 | Drain peak, V | at most 3.3 (own row) | 1.79 | 1.37 | 1.53 | 2.25 |
 | lv switch drain peak, V | at most 1.32 (own row) | 1.09 | 1.02 | 1.03 | 1.16 |
 | vcas ripple, mV | at most 100 (own row) | 39 | 32 | 33 | 47 |
