@@ -131,7 +131,7 @@ failing item stands in `signoff/pending`.
 | `make` | builds `ctrl` and runs the code sweep at the typical corner, printing its figures |
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make test` is the test command of CI (`.ci/run`). One code run takes about 50 s of CPU (`code_cpu_s`, printed by the codes testbench). The whole of CI took 1410 s on 8 cores, in the CI run whose figures are given above.
+`make test` is the test command of CI (`.ci/run`). One code run takes about 50 s of CPU (`code_cpu_s`, printed by the codes testbench). The whole of CI took 1442 s on 8 cores, in the CI run whose figures are given above.
 
 ## Documents
 
