@@ -151,6 +151,17 @@ def measure(table, vdd, vpa):
     return figures
 
 
+def gate_duty(table):
+    """Switch-gate duty cycle of each probed cell, at half its swing."""
+    t = waveform.column(table, "time")
+    duties = []
+    for k in PROBED:
+        gate = waveform.column(table, f"v(xcore.xarray.xcell{k}.gate)")
+        middle = 0.5 * (rf.peak_over(t, gate, F0, WINDOW) + rf.trough_over(t, gate, F0, WINDOW))
+        duties.append(rf.duty_cycle_pct(t, gate, F0, WINDOW, middle))
+    return duties
+
+
 def stress(env, folder):
     env = dict(env, SIGNOFF_HEADER=str(stress_header(folder)))
     results = []
@@ -173,7 +184,11 @@ def main():
     results = {}
     for code in CODES:
         log(f"codes: simulating code {code}")
-        results[code] = measure(simulate(code, env, folder), vdd, vpa)
+        table = simulate(code, env, folder)
+        results[code] = measure(table, vdd, vpa)
+        if code == 31:
+            duties = gate_duty(table)
+            log("codes: switch-gate duty cycle by segment " + ", ".join(f"{value:.1f} %" for value in duties))
         item = results[code]
         log(f"codes: code {code:2d} took {CPU_SECONDS[code]:.1f} s of CPU")
         log(f"codes: code {code:2d} amplitude {abs(item['phasor']):.4f} V phase {np.degrees(np.angle(item['phasor'])):7.2f} deg "
@@ -205,6 +220,7 @@ def main():
             "lv_peak_v": max(item["lv_peak"] for item in results.values()),
             "cascode_vds_peak_v": max(item["cascode_vds"] for item in results.values()),
             "vcas_ripple_mv": 1e3 * max(item["vcas_ripple"] for item in results.values()),
+            "duty_pct": rf.farthest_from(duties, 50.0),
             "code_cpu_s": max(CPU_SECONDS.values()),
         }
     except MeasureError as error:

@@ -9,8 +9,9 @@ vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 vvcas quiet 0 {vcas}
 xfeed quiet vcas bias_feed
 
-* clock running from time 0
-xclock rfclk 0 clock_source
+* clock running from time 0, removed for the idle run
+.param clock_amplitude=0.632
+xclock rfclk 0 clock_source amplitude={clock_amplitude}
 
 * code 0 with hold and tg_en low, each through a logic output resistance
 rhold hold 0 1k
@@ -109,8 +110,14 @@ end
 wrdata receiver_ck.txt v(xcore.ck) v(vdd)
 
 * drain supply current at code 0 with rfclk absent, the receiver resting at its trip point
-op
-let vpa_idle_ma = -1000*i(vvpa)
+* Take it from the end of a transient, because a failed operating point would silently
+* become a transient one. The last 20 ns lie well past the 4.4 ns bias settling.
+alterparam clock_amplitude=0
+reset
+tran 100p 200n
+let idle = 1
+meas tran idle avg i(vvpa) from=180n to=200n > /dev/null
+let vpa_idle_ma = 1000*abs(idle)
 echo "vpa_idle_ma = $&vpa_idle_ma"
 .endc
 

@@ -1,8 +1,8 @@
 * Bench sources
 
 * 0 dBm available from 50 ohm at 2.4 GHz
-.subckt clock_source rfclk vss
-vsine open vss sin(0 0.632 2.4g)
+.subckt clock_source rfclk vss amplitude=0.632
+vsine open vss sin(0 {amplitude} 2.4g)
 rsource open rfclk 50
 .ends clock_source
 

@@ -70,6 +70,38 @@ def trough_over(t, x, f0, cycles):
     return float(np.min(values))
 
 
+def duty_cycle_pct(t, v, f0, cycles, threshold):
+    """Share of the last `cycles` whole periods in which v lies above threshold, in percent.
+
+    Crossings are taken on the piecewise-linear waveform, so the figure does
+    not step with the time grid.
+    """
+    times, values = _window(t, v, f0, cycles)
+    threshold = _checks.number("threshold", threshold)
+    if not values.min() < threshold < values.max():
+        raise MeasureError(
+            f"threshold {threshold!r} is outside the swing ({values.min()!r} to {values.max()!r})"
+        )
+
+    # time above the threshold in each linear segment
+    above = values - threshold
+    first, second = above[:-1], above[1:]
+    steps = np.diff(times)
+    share = np.where((first > 0) & (second > 0), 1.0, 0.0)
+    crossing = (first > 0) != (second > 0)
+    rising = first[crossing] <= 0
+    part = np.abs(np.where(rising, second[crossing], first[crossing])) / np.abs(second[crossing] - first[crossing])
+    share[crossing] = part
+    return float(100.0 * np.sum(share * steps) / (times[-1] - times[0]))
+
+
+def farthest_from(values, centre):
+    """The value that lies farthest from centre, the first of equals."""
+    values = _checks.real_array("values", values)
+    centre = _checks.number("centre", centre)
+    return float(values[int(np.argmax(np.abs(values - centre)))])
+
+
 def dbm(peak_volts, resistance):
     """Power in dBm of a sine of the given peak voltage into the resistance."""
     peak_volts = _checks.positive("peak_volts", peak_volts)

@@ -163,3 +163,47 @@ def test_dbm_refuses_bad_values(peak, resistance):
 def test_drain_efficiency_refuses_bad_values(power, volts, amps):
     with pytest.raises(MeasureError):
         rf.drain_efficiency_pct(power, volts, amps)
+
+
+def trapezoid(t, high_share, edge_share=0.1):
+    # rise and fall of edge_share of the period each, high_share measured at half swing
+    phase = (t / PERIOD) % 1.0
+    fall_start = high_share
+    return np.interp(phase, [0.0, edge_share, fall_start, fall_start + edge_share, 1.0], [0.0, 1.0, 1.0, 0.0, 0.0])
+
+
+def test_duty_cycle_of_a_trapezoid():
+    t = uneven_grid(0.0, 6.0)
+    assert rf.duty_cycle_pct(t, trapezoid(t, 0.4), F0, 4, 0.5) == pytest.approx(40.0, abs=0.05)
+    assert rf.duty_cycle_pct(t, trapezoid(t, 0.57), F0, 4, 0.5) == pytest.approx(57.0, abs=0.05)
+
+
+def test_duty_cycle_of_an_inverted_wave_is_the_complement():
+    t = uneven_grid(0.0, 6.0)
+    assert rf.duty_cycle_pct(t, 1.0 - trapezoid(t, 0.3), F0, 4, 0.5) == pytest.approx(70.0, abs=0.05)
+
+
+def test_duty_cycle_follows_the_threshold():
+    t = uneven_grid(0.0, 6.0)
+    v = np.sin(OMEGA * t) + 0.5
+    assert rf.duty_cycle_pct(t, v, F0, 4, 0.5) == pytest.approx(50.0, abs=0.05)
+    assert rf.duty_cycle_pct(t, v, F0, 4, 0.0) == pytest.approx(200.0 / 3.0, abs=0.05)
+
+
+def test_duty_cycle_refuses_a_threshold_outside_the_swing():
+    t = uneven_grid(0.0, 6.0)
+    with pytest.raises(MeasureError, match="outside the swing"):
+        rf.duty_cycle_pct(t, trapezoid(t, 0.5), F0, 4, 1.5)
+    with pytest.raises(MeasureError):
+        rf.duty_cycle_pct(t, None, F0, 4, 0.5)
+
+
+def test_farthest_from_in_both_orders():
+    assert rf.farthest_from([49.0, 56.0, 52.0], 50.0) == 56.0
+    assert rf.farthest_from([52.0, 56.0, 49.0], 50.0) == 56.0
+    assert rf.farthest_from([51.0, 45.0, 53.0], 50.0) == 45.0
+    assert rf.farthest_from([53.0, 45.0, 51.0], 50.0) == 45.0
+    with pytest.raises(MeasureError):
+        rf.farthest_from([], 50.0)
+    with pytest.raises(MeasureError):
+        rf.farthest_from([50.0, float("nan")], 50.0)
