@@ -29,3 +29,9 @@ test: build
 
 clean:
 	rm -rf build
+
+# loss breakdown at code 31, outside CI
+CORNER ?= tt
+.PHONY: losses
+losses:
+	env PYTHONPATH=. $(PYTHON) scripts/losses.py $(CORNER)

@@ -205,3 +205,209 @@ load tuned for full code.
      - 11.3 %
      - 14.4 %
      - 21.7 %
+
+Losses at code 31
+-----------------
+
+The tables below show where the drain supply's power goes at code 31. They
+come from the schematic, in the runs of ``make losses CORNER=tt`` and ``make
+losses CORNER=ss_hot``, on cells of 11, 13, 21 and 36 fingers and the load of
+``benches/load.inc`` (L_D 1.2 nH, series arm 2.61 nH and 4.14 pF, 1.93 pF
+shunt, all at Q = 20). The script runs the deck of the codes testbench with
+the array instrumented as a diagnostic: a copy of the array, written to
+``build/losses`` and never to ``cells/``, has 0 V sources in series with the
+switch drain, the cascode drain and gate, and the ballast. Ngspice gives no
+terminal current for the kit's OSDI transistors (``@n...[id]`` is empty, and
+``[ids]`` is the channel current alone), so the sources are needed.
+
+Every figure is a current times a voltage (i^2 R for the loss resistors),
+averaged over the last 3 of 20 cycles. The output row is the whole power in
+50 ohm, harmonics included, and exceeds the fundamental of the codes
+testbench by about 0.04 mW. The array rows sum, over the 31 cells, the power
+dissipated in each phase of the cycle:
+
+- A cell is on while its switch gate is above half its swing.
+- The turn-on window starts at that crossing and ends when the middle node
+  has fallen below 10 % of the level it had there. By then the drain is
+  within about 70 mV of its on-state level and the cascode gate current has
+  died out. The window is 29 to 66 ps long at tt and 92 to 97 ps at ss_hot.
+  The first peak of the switch current comes earlier (34 to 43 ps at tt),
+  while the drain is still at 0.4 to 0.7 V, so it was not used.
+- Middle-node discharge is the switch's dissipation in the turn-on window.
+  Turn-on above 0 V is that of the cascode and ballast there. Conduction is
+  that of all three in the rest of the on time, and the cascode and ballast
+  in the off time make the middle-node charge and off-state row.
+
+The phases are split on the channel current times the drain-source voltage
+(and on i^2 R for the ballast), not on the terminal power. The cascode's
+gate-source capacitance takes charge from ``vcas`` at turn-on and returns it
+in the off time, so its terminal power at tt is 9.33 mW in the turn-on window
+and -4.21 mW in the off time. The terminal power less this dissipation, over
+whole cycles, is its own row. It holds the charging currents of the
+transistors' own capacitances, and for the switch it is negative, because its
+channel also takes energy from its gate drive. The remainder holds the power
+that the cascode gates return to ``vcas`` (0.11 mW at tt, 0.06 mW at ss_hot),
+which the cascode rows count but ``vpa`` does not supply, the test gates on
+the drain, which are not instrumented, and integration error.
+
+.. list-table:: Code 31 at tt
+   :header-rows: 1
+
+   * - Item
+     - mW
+     - % of supply
+   * - Drain supply (``vpa``)
+     - 32.91
+     - 100.0
+   * - Output into 50 ohm
+     - 10.87
+     - 33.0
+   * - L_D loss resistor
+     - 2.27
+     - 6.9
+   * - Series arm, inductor loss resistor
+     - 1.41
+     - 4.3
+   * - Series arm, capacitor loss resistor
+     - 0.57
+     - 1.7
+   * - Shunt capacitor, parallel loss resistor
+     - 0.79
+     - 2.4
+   * - On-chip shunt capacitor and drain bus estimate
+     - 0.00
+     - 0.0
+   * - Array, conduction
+     - 7.68
+     - 23.3
+   * - Array, middle-node discharge
+     - 4.55
+     - 13.8
+   * - Array, turn-on above 0 V
+     - 1.16
+     - 3.5
+   * - Array, middle-node charge and off state
+     - 1.51
+     - 4.6
+   * - Array, switch in the off time
+     - 0.19
+     - 0.6
+   * - Array, terminal power less dissipation
+     - 1.74
+     - 5.3
+   * - Remainder
+     - 0.17
+     - 0.5
+
+.. list-table:: Code 31 at ss_hot
+   :header-rows: 1
+
+   * - Item
+     - mW
+     - % of supply
+   * - Drain supply (``vpa``)
+     - 23.17
+     - 100.0
+   * - Output into 50 ohm
+     - 6.13
+     - 26.4
+   * - L_D loss resistor
+     - 1.35
+     - 5.8
+   * - Series arm, inductor loss resistor
+     - 0.79
+     - 3.4
+   * - Series arm, capacitor loss resistor
+     - 0.32
+     - 1.4
+   * - Shunt capacitor, parallel loss resistor
+     - 0.45
+     - 1.9
+   * - On-chip shunt capacitor and drain bus estimate
+     - 0.00
+     - 0.0
+   * - Array, conduction
+     - 5.82
+     - 25.1
+   * - Array, middle-node discharge
+     - 4.82
+     - 20.8
+   * - Array, turn-on above 0 V
+     - 1.22
+     - 5.3
+   * - Array, middle-node charge and off state
+     - 1.05
+     - 4.5
+   * - Array, switch in the off time
+     - 0.08
+     - 0.4
+   * - Array, terminal power less dissipation
+     - 1.04
+     - 4.5
+   * - Remainder
+     - 0.11
+     - 0.5
+
+The same runs give the array by device, in mW. The last column is the
+terminal power over whole cycles.
+
+.. list-table:: Array by device at code 31
+   :header-rows: 1
+
+   * - Device
+     - Corner
+     - Turn-on
+     - Conduction
+     - Off
+     - Dissipated
+     - Terminal
+   * - Switch
+     - tt
+     - 4.55
+     - 2.47
+     - 0.19
+     - 7.21
+     - 6.68
+   * - Cascode
+     - tt
+     - 1.09
+     - 3.48
+     - 1.00
+     - 5.57
+     - 7.85
+   * - Ballast
+     - tt
+     - 0.07
+     - 1.72
+     - 0.51
+     - 2.30
+     - 2.29
+   * - Switch
+     - ss_hot
+     - 4.82
+     - 2.01
+     - 0.08
+     - 6.92
+     - 6.54
+   * - Cascode
+     - ss_hot
+     - 1.15
+     - 2.73
+     - 0.76
+     - 4.63
+     - 6.05
+   * - Ballast
+     - ss_hot
+     - 0.08
+     - 1.09
+     - 0.29
+     - 1.45
+     - 1.44
+
+The switch's turn-on share is not all middle-node charge. The cascode's
+channel current, which discharges the drain through the switch while the
+drain is still near 0.9 V, carries 1.79 mW of it at tt and 2.03 mW at ss_hot.
+The middle nodes themselves account for 2.76 and 2.79 mW, about 2.3 pF swung
+by 1 V in every cycle. Note that the hard turn-on of the drain therefore costs
+2.9 mW at tt and 3.3 mW at ss_hot in all, and that conduction at ss_hot is
+lost mostly in the cascode (2.73 mW), ahead of the switch (2.01 mW).
