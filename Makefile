@@ -35,3 +35,17 @@ CORNER ?= tt
 .PHONY: losses
 losses:
 	env PYTHONPATH=. $(PYTHON) scripts/losses.py $(CORNER)
+
+# drawn switch array
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: build/array/array.gds
+build: layout
+
+build/array/array.gds: scripts/array_layout.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/array_layout.tcl </dev/null >build/layout/magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	grep '^array:' build/layout/magic.log

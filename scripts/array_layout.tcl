@@ -1,0 +1,350 @@
+# Bowdac switch array layout
+
+# Set the unit finger in um, and the fingers and cells of each segment
+set unit {
+    pmos_w 0.26 pmos_l 0.13
+    nmos_w 0.17 nmos_l 0.13
+    switch_w 1.2 switch_l 0.13
+    cascode_w 3.0 cascode_l 0.45
+    ballast_w 1.0 ballast_l 1.5
+}
+set segments {
+    1 {fingers 11 cells 8}
+    2 {fingers 13 cells 8}
+    3 {fingers 21 cells 8}
+    4 {fingers 36 cells 7}
+}
+
+# Order the segments along the drain bus, lower row then upper row, left to right
+# Each row is mirrored about its middle, so every segment has its centroid at the centre of the bus.
+set rows {
+    {2 1 4 3 1 2 3 4 3 2 1 3 4 1 2}
+    {3 4 1 2 4 3 2 1 1 2 3 4 2 1 4 3}
+}
+set probed {0 8 16 30}
+set ballast_rows 3
+
+# Size the bus and rails in um
+set bus_width 10.0
+set vss_width 2.4
+set vdrv_width 1.6
+set vcas_width 1.6
+set strap_width 5.0
+set gap 1.2
+
+# Snap to the 5 nm grid and give Magic microns
+proc um {value} {
+    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+}
+
+# Paint a box of one or more layers
+proc rect {layers x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    foreach layer $layers { paint $layer }
+}
+
+# Create a device from the kit's generator and read its geometry
+proc device {type args} {
+    set name [magic::gencell_makecell sg13g2::$type {*}$args doports 1]
+    load $name
+    select top cell
+    set bbox [lmap v [box values] {expr {$v}}]
+    set geometry [dict create name $name bbox $bbox]
+    if {[string match rppd $type]} {
+        findlabel R1_0
+        set y1 [lindex [box values] 1]
+        findlabel R2_0
+        dict set geometry pitch [expr {abs([lindex [box values] 1] - $y1)}]
+    } else {
+        findlabel D0
+        lassign [box values] x0 row
+        dict set geometry row $row
+        findlabel S1
+        dict set geometry c0 $x0
+        dict set geometry pitch [expr {[lindex [box values] 0] - $x0}]
+        findlabel G
+        dict set geometry gate [lindex [box values] 1]
+    }
+    return $geometry
+}
+
+# Place a cell with its origin at x, y
+proc place {geometry x y {orient 0}} {
+    box values 0 0 0 0
+    getcell [dict get $geometry name] $orient child 0 0 parent [um $x] [um $y]
+}
+
+# Give the half height of the metal2 over a source or drain contact
+proc pad {w} {
+    return [expr {max($w / 2 - 0.03, 0.105) + 0.045}]
+}
+
+# Give the x of contact k of a device centred at xm
+proc contact {geometry xm k} {
+    return [expr {$xm + [dict get $geometry c0] + $k * [dict get $geometry pitch]}]
+}
+
+# Draw one switch cell of n fingers, outer edge at y = 0, drain bus side up
+proc build_cell {n} {
+    global unit ballast_rows bus_width vss_width vdrv_width vcas_width gap
+    dict with unit {}
+    set cell pacell$n
+    puts "array: drawing the cell of $n fingers"
+    set common [list nf $n guard 0 conn_gates 1 viagate 0]
+    set pmos [device sg13_lv_pmos {*}$common w $pmos_w l $pmos_l topc 1 botc 0]
+    set nmos [device sg13_lv_nmos {*}$common w $nmos_w l $nmos_l topc 0 botc 1]
+    set switch [device sg13_lv_nmos {*}$common w $switch_w l $switch_l topc 0 botc 1]
+    set cascode [device sg13_hv_nmos {*}$common w $cascode_w l $cascode_l topc 1 botc 1]
+    set per_row [expr {int(ceil(double($n) / $ballast_rows))}]
+    set ballast {}
+    for {set left $n} {$left > 0} {incr left -$per_row} {
+        set count [expr {min($left, $per_row)}]
+        set row [device rppd w $ballast_w l $ballast_l nx 1 m $count roverlap 1 guard 0 bar 0]
+        lappend ballast [dict replace $row count $count]
+    }
+    set rpitch [dict get [lindex $ballast 0] pitch]
+    cellname create $cell
+    load $cell
+
+    # Take the width from the widest row
+    set span [expr {$per_row * $rpitch}]
+    foreach dev [list $pmos $nmos $switch $cascode] {
+        set span [expr {max($span, $n * [dict get $dev pitch])}]
+    }
+    set width [expr {$span + 2 * $gap + 0.3}]
+    set xm [expr {$width / 2}]
+    set xl [expr {$xm - $span / 2}]
+    set xr [expr {$xm + $span / 2}]
+
+    # Lay the vdrv rail over the n-well tap
+    rect {m2 m3 m4} 0 0 $width $vdrv_width
+    rect nsd 0.3 0.3 [expr {$width - 0.3}] [expr {$vdrv_width - 0.3}]
+    rect {nsc via1} 0.5 0.5 [expr {$width - 0.5}] [expr {$vdrv_width - 0.5}]
+
+    # Place the final inverter, p under n with fingers aligned and the dr strap between them
+    set yp [expr {$vdrv_width + 0.9 - [dict get $pmos row]}]
+    set yn [expr {$yp + [dict get $pmos gate] + 0.85 - [dict get $nmos gate]}]
+    place $pmos $xm $yp
+    place $nmos $xm $yn
+    rect nwell 0 0 $width [expr {$yp + [lindex [dict get $pmos bbox] 3]}]
+    set pg [expr {$yp + [dict get $pmos gate]}]
+    set ng [expr {$yn + [dict get $nmos gate]}]
+    rect m1 [contact $pmos $xm 0] [expr {$pg - 0.08}] [contact $pmos $xm $n] [expr {$ng + 0.08}]
+    set prow [expr {$yp + [dict get $pmos row]}]
+    set nrow [expr {$yn + [dict get $nmos row]}]
+    set yout [expr {$nrow + 0.5}]
+    set yvss [expr {$yout + 0.6}]
+    rect m1 [expr {$xl - 0.9}] $yout [expr {$xr + 0.9}] [expr {$yout + 0.3}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set x [contact $pmos $xm $k]
+        rect m1 [expr {$x - 0.15}] [expr {$prow - 0.25}] [expr {$x + 0.15}] $prow
+        rect m1 [expr {$x - 0.15}] $nrow [expr {$x + 0.15}] [expr {$nrow + 0.25}]
+        if {$k % 2} {
+            rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $prow
+            rect m2 [expr {$x - 0.1}] $nrow [expr {$x + 0.1}] [expr {$yvss + 0.5}]
+        } else {
+            rect m2 [expr {$x - 0.1}] $prow [expr {$x + 0.1}] [expr {$yout + 0.3}]
+            rect via1 [expr {$x - 0.1}] $yout [expr {$x + 0.1}] [expr {$yout + 0.3}]
+        }
+    }
+
+    # Lay the vss rail over the substrate tap, up to TopMetal2
+    set yrail [expr {$yvss + $vss_width}]
+    rect {m2 m3 m4 m5 m6 m7} 0 $yvss $width $yrail
+    rect {via2 via3 via4} 0.3 [expr {$yvss + 0.2}] [expr {$width - 0.3}] [expr {$yrail - 0.2}]
+    rect via5 0.6 [expr {$yvss + 0.5}] [expr {$width - 0.6}] [expr {$yrail - 0.5}]
+    rect via6 0.6 [expr {$yvss + 0.2}] [expr {$width - 0.6}] [expr {$yrail - 0.2}]
+    rect psd [expr {$xl - 0.2}] [expr {$yvss + 0.3}] [expr {$xr + 0.2}] [expr {$yrail - 0.3}]
+    rect {psc via1} $xl [expr {$yvss + 0.5}] $xr [expr {$yrail - 0.5}]
+
+    # Place the switch and feed its gate from the inverter output at both ends
+    set ys [expr {$yrail + 1.2 - [dict get $switch gate]}]
+    place $switch $xm $ys
+    set sg [expr {$ys + [dict get $switch gate]}]
+    set srow [expr {$ys + [dict get $switch row]}]
+    rect m1 [expr {$xl - 0.9}] [expr {$sg - 0.08}] [expr {$xr + 0.9}] [expr {$sg + 0.08}]
+    foreach x [list [expr {$xl - 0.9}] [expr {$xr + 0.6}]] {
+        rect m1 $x $yout [expr {$x + 0.3}] [expr {$sg + 0.08}]
+    }
+    set ymid [expr {$srow + [pad $switch_w] + 0.25}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set x [contact $switch $xm $k]
+        if {$k % 2} {
+            rect m2 [expr {$x - 0.1}] [expr {$yrail - 0.5}] [expr {$x + 0.1}] $srow
+        } else {
+            rect m2 [expr {$x - 0.1}] $srow [expr {$x + 0.1}] [expr {$ymid + 0.3}]
+        }
+    }
+    set mid [list $xm [expr {$ymid + 0.3}]]
+    rect m2 [contact $cascode $xm 0] $ymid [contact $cascode $xm $n] [expr {$ymid + 0.6}]
+
+    # Place the cascode with its gate on the vcas rail
+    set yc [expr {max($ymid + 0.85 + [pad $cascode_w] - [dict get $cascode row],
+        $ys + [lindex [dict get $switch bbox] 3] + 1.0 - [lindex [dict get $cascode bbox] 1])}]
+    place $cascode $xm $yc
+    set cg [expr {$yc + [dict get $cascode gate]}]
+    set crow [expr {$yc + [dict get $cascode row]}]
+    set yvcas [expr {$cg - 0.3}]
+    set ytail [expr {$yvcas + $vcas_width + 0.4}]
+    rect {m3 m4} 0 $yvcas $width [expr {$yvcas + $vcas_width}]
+    rect m1 [expr {$xl - 0.9}] [expr {$cg - 0.08}] [expr {$xr + 0.9}] [expr {$cg + 0.08}]
+    foreach x [list [expr {$xl - 0.9}] [expr {$xr + 0.4}]] {
+        rect {via1 via2 via3} $x [expr {$cg - 0.25}] [expr {$x + 0.5}] [expr {$cg + 0.25}]
+    }
+    for {set k 0} {$k <= $n} {incr k} {
+        set x [contact $cascode $xm $k]
+        if {$k % 2} {
+            rect m2 [expr {$x - 0.1}] $ymid [expr {$x + 0.1}] $crow
+        } else {
+            rect m2 [expr {$x - 0.1}] $crow [expr {$x + 0.1}] [expr {$ytail + 0.6}]
+        }
+    }
+    set tail [list $xm [expr {$ytail + 0.3}]]
+
+    # Place the ballast rows, contacts alternating tail and drain along each row
+    set yb [expr {$ytail + 1.2}]
+    set x0 [expr {$xm - $span / 2}]
+    set top $yb
+    set row 0
+    foreach dev $ballast {
+        set count [dict get $dev count]
+        set half [expr {([lindex [dict get $dev bbox] 2] - [lindex [dict get $dev bbox] 0]) / 2}]
+        set y [expr {$yb + $row * (2 * $half + 0.48) + $half}]
+        place $dev [expr {$x0 + $count * $rpitch / 2}] $y 90
+        set top [expr {$y + $half}]
+        incr row
+    }
+    rect m2 [expr {min($x0, [contact $cascode $xm 0]) - 0.1}] $ytail [expr {max($x0 + $span, [contact $cascode $xm $n]) + 0.1}] [expr {$ytail + 0.6}]
+    for {set k 0} {$k <= $per_row} {incr k} {
+        set x [expr {$x0 + $k * $rpitch}]
+        if {$k % 2} {
+            rect {m2 m3 m4 m5} [expr {$x - 0.4}] $yb [expr {$x + 0.4}] $top
+            rect {via2 via3 via4 via5} [expr {$x - 0.4}] [expr {$yb + 0.1}] [expr {$x + 0.4}] [expr {$top - 0.1}]
+        } else {
+            rect m2 [expr {$x - 0.15}] $ytail [expr {$x + 0.15}] $top
+        }
+    }
+    set block [expr {$ballast_rows * ($ballast_w + 0.48) - 0.48}]
+    set height [expr {$yb + max($block + 0.5, $bus_width / 2)}]
+    rect m6 0 $yb $width $height
+
+    return [dict create name $cell width $width height $height dr [list $xm [expr {($pg + $ng) / 2}]] \
+        gate [list [expr {$xl - 0.75}] [expr {$yvss - 0.2}]] mid $mid tail $tail \
+        vss [list $yvss $yrail] vcas [list $yvcas [expr {$yvcas + $vcas_width}]] bus $yb]
+}
+
+# Map a point of a cell placed at x with its outer edge at y0, flipped for the upper row
+proc at {point x y0 flip} {
+    lassign $point px py
+    return [list [expr {$x + $px}] [expr {$flip ? $y0 - $py : $y0 + $py}]]
+}
+
+# Label a net on a small piece of metal of the top cell, as a port when given its index
+proc pin {name layer point {index 0}} {
+    lassign $point x y
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    if {$index} {
+        select area label
+        port make $index
+    }
+}
+
+# Draw one cell for each segment
+dict for {segment info} $segments {
+    set master($segment) [build_cell [dict get $info fingers]]
+}
+set height [dict get $master(1) height]
+cellname create array
+load array
+
+# Place the cells along the bus, numbered in order within each segment
+set count 0
+dict for {segment info} $segments {
+    set first($segment) $count
+    set next($segment) $count
+    incr count [dict get $info cells]
+}
+set span 0
+foreach row $rows {
+    set length 0
+    foreach segment $row {
+        set length [expr {$length + [dict get $master($segment) width]}]
+    }
+    set span [expr {max($span, $length)}]
+}
+foreach row $rows flip {0 1} {
+    set length 0
+    foreach segment $row {
+        set length [expr {$length + [dict get $master($segment) width]}]
+    }
+    set x [expr {-$length / 2}]
+    set y0 [expr {$flip ? 2 * $height : 0}]
+    foreach segment $row {
+        set cell $master($segment)
+        set index $next($segment)
+        incr next($segment)
+        place $cell $x $y0 [expr {$flip ? "v" : 0}]
+        pin dr$index m1 [at [dict get $cell dr] $x $y0 $flip] [expr {$index + 1}]
+        if {$index in $probed} {
+            pin xcell${index}_gate m1 [at [dict get $cell gate] $x $y0 $flip]
+            pin xcell${index}_mid m2 [at [dict get $cell mid] $x $y0 $flip]
+            pin xcell${index}_tail m2 [at [dict get $cell tail] $x $y0 $flip]
+        }
+        set x [expr {$x + [dict get $cell width]}]
+    }
+}
+dict for {segment info} $segments {
+    if {$next($segment) - $first($segment) != [dict get $info cells]} {
+        error "segment $segment has [expr {$next($segment) - $first($segment)}] cells in the rows"
+    }
+}
+
+# Join the rails of both rows, vdrv and vcas on the left and vss on the right
+set cell $master(1)
+set left [expr {-$span / 2}]
+set right [expr {$span / 2}]
+set top [expr {2 * $height}]
+lassign [dict get $cell vss] v1 v2
+lassign [dict get $cell vcas] c1 c2
+set b1 [dict get $cell bus]
+rect m6 $left $b1 $right [expr {$top - $b1}]
+pin drain m6 [list 0 $height] [expr {$count + 1}]
+foreach {y1 y2} [list $c1 $c2 [expr {$top - $c2}] [expr {$top - $c1}]] {
+    rect {m3 m4} [expr {$left - 5}] $y1 $right $y2
+}
+rect {m3 m4} [expr {$left - 5}] $c1 [expr {$left - 3}] [expr {$top - $c1}]
+pin vcas m3 [list [expr {$left - 4}] $height] [expr {$count + 2}]
+set x1 [expr {$left - 7 - $strap_width}]
+set x2 [expr {$left - 7}]
+foreach {y1 y2} [list -1.2 $vdrv_width [expr {$top - $vdrv_width}] [expr {$top + 1.2}]] {
+    rect {m2 m3 m4} $x1 [expr {max($y1, 0)}] $right [expr {min($y2, $top)}]
+    rect {m2 m3 m4 m5 m6} $x1 $y1 $x2 $y2
+    rect {via2 via3 via4 via6} [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect via5 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+}
+rect m7 $x1 -1.2 $x2 [expr {$top + 1.2}]
+pin vdrv m7 [list [expr {($x1 + $x2) / 2}] $height] [expr {$count + 3}]
+foreach {y1 y2} [list $v1 $v2 [expr {$top - $v2}] [expr {$top - $v1}]] {
+    rect {m2 m3 m4 m5 m6 m7} $left $y1 [expr {$right + 1 + $strap_width}] $y2
+}
+rect m7 [expr {$right + 1}] $v1 [expr {$right + 1 + $strap_width}] [expr {$top - $v1}]
+pin vss m7 [list [expr {$right + 1 + $strap_width / 2}] $height] [expr {$count + 4}]
+
+# Write the GDS and add EXTBlock over the rppd bodies, which Magic leaves out
+puts "array: writing build/array/array.gds"
+file mkdir build/array
+gds write build/array/array_magic.gds
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+exec $python -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+psd = db.Region(top.begin_shapes_rec(layout.layer(14, 0)))
+body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+top.shapes(layout.layer(111, 0)).insert(psd.merged().interacting(body))
+layout.write(sys.argv[2])
+} build/array/array_magic.gds build/array/array.gds
+quit -noprompt
