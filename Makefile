@@ -41,7 +41,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
 layout: build/array/array.gds
-build: layout
+build: layout build/extracted/array_merged.spice
 
 build/array/array.gds: scripts/array_layout.tcl
 	mkdir -p build/layout
@@ -49,3 +49,20 @@ build/array/array.gds: scripts/array_layout.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/array_layout.tcl </dev/null >build/layout/magic.log 2>&1
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 	grep '^array:' build/layout/magic.log
+
+# each block's shortest testbench at the crossed corners, outside CI
+CROSSED := ff_hot_low ss_bcs ff_wcs
+CROSSED_BENCHES := receiver codes testmode
+.PHONY: crossed
+crossed: build
+	for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
+	    signoff sim scripts/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench-$$corner \
+	    --samples 0 > build/crossed-$$bench-$$corner.log 2>&1 & done; \
+	    signoff sim scripts/crossed_array.toml segments --corner $$corner --out build/crossed/segments-$$corner \
+	    --samples 0 > build/crossed-segments-$$corner.log 2>&1 & done; wait
+	grep -h "^row\|: .*=" build/crossed-*.log
+
+# extracted array with each cell's parallel fingers merged, so that a code run takes seconds, not minutes
+build/extracted/array_merged.spice: build/array/array.gds scripts/merge_fingers.py cells/array.sp
+	signoff extract signoff/array.toml array
+	$(PYTHON) scripts/merge_fingers.py build/extracted/array.spice $@

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Codes testbench"""
 
+import functools
 import os
 import resource
 import subprocess
@@ -24,6 +25,10 @@ CPU_SECONDS = {}
 # cells whose inner nodes are probed, one per segment
 PROBED = [0, 8, 16, 30]
 
+# inner net of a probed cell, in the schematic's hierarchy or the extracted array's flat names
+PROBE = "v(xcore.xarray.xcell{cell}.{net})"
+EXTRACTED_PROBE = "v(xcore.xarray.xcell{cell}_{net})"
+
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
@@ -40,6 +45,16 @@ def environment():
     if not STDCELLS.is_file():
         raise SystemExit(f"codes: no standard-cell netlist at {STDCELLS}")
     return {name: os.environ[name] for name in names}
+
+
+@functools.cache
+def netlist_text():
+    return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+
+
+def probe(cell, net):
+    form = EXTRACTED_PROBE if f"xcell{PROBED[0]}_mid" in netlist_text() else PROBE
+    return form.format(cell=cell, net=net)
 
 
 def stress_header(folder):
@@ -94,7 +109,7 @@ def deck(code, env):
     ]
     probes = ["v(out)", "v(drain)", "i(vdd)", "v(vcas)", "i(vvpa)"]
     for k in PROBED:
-        probes += [f"v(xcore.xarray.xcell{k}.mid)", f"v(xcore.xarray.xcell{k}.tail)", f"v(xcore.xarray.xcell{k}.gate)"]
+        probes += [probe(k, "mid"), probe(k, "tail"), probe(k, "gate")]
     lines += [f"wrdata code{code}.txt " + " ".join(probes), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -139,9 +154,9 @@ def measure(table, vdd, vpa):
     cascode_vds = 0.0
     recent = t >= t[-1] - WINDOW / F0
     for k in PROBED:
-        mid = waveform.column(table, f"v(xcore.xarray.xcell{k}.mid)")
-        tail = waveform.column(table, f"v(xcore.xarray.xcell{k}.tail)")
-        gate = waveform.column(table, f"v(xcore.xarray.xcell{k}.gate)")
+        mid = waveform.column(table, probe(k, "mid"))
+        tail = waveform.column(table, probe(k, "tail"))
+        gate = waveform.column(table, probe(k, "gate"))
         lv_peak = max(lv_peak, rf.peak_over(t, mid, F0, WINDOW))
         on = recent & (gate > 0.5 * vdd)
         if on.any():
@@ -156,7 +171,7 @@ def gate_duty(table):
     t = waveform.column(table, "time")
     duties = []
     for k in PROBED:
-        gate = waveform.column(table, f"v(xcore.xarray.xcell{k}.gate)")
+        gate = waveform.column(table, probe(k, "gate"))
         middle = 0.5 * (rf.peak_over(t, gate, F0, WINDOW) + rf.trough_over(t, gate, F0, WINDOW))
         duties.append(rf.duty_cycle_pct(t, gate, F0, WINDOW, middle))
     return duties

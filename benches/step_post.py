@@ -32,7 +32,7 @@ def main():
         worst = max(worst, cycles)
     print(f"settle_cycles = {worst}")
     print(f"drain_peak_v = {rf.peak_over(t, waveform.column(table, 'v(drain)'), F0, 30):.6g}")
-    print(f"lv_peak_v = {rf.peak_over(t, waveform.column(table, 'v(xdut.xcore.xarray.xcell30.mid)'), F0, 30):.6g}")
+    print(f"lv_peak_v = {rf.peak_over(t, waveform.column(table, 'v(xdut.xcore.xarray.xcell30_mid)'), F0, 30):.6g}")
 
 
 if __name__ == "__main__":

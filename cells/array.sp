@@ -3,48 +3,48 @@
 * One switch cell of n unit fingers
 .subckt pacell dr drain vcas vdrv vss n=4
 * final inverter on vdrv, taper about 3 onto the switch gate
-xpf gate dr vdrv vdrv sg13_lv_pmos w={0.26u*n} l=0.13u ng={n}  $ weaker than twice the nmos, to shorten the on time at the slow corners
+xpf gate dr vdrv vdrv sg13_lv_pmos w={0.2u*n} l=0.13u ng={n}  $ weaker than the nmos, slow turn-on costs little and keeps the duty cycle near 50 %
 xnf gate dr vss vss sg13_lv_nmos w={0.17u*n} l=0.13u ng={n}
 
 * switch and cascode, one 1.2 um and one 3 um finger a unit
 xsw mid gate vss vss sg13_lv_nmos w={1.2u*n} l=0.13u ng={n}  $ 610 ohm a finger at a 1.2 V gate, width set by driver power
 xcas tail vcas mid vss sg13_hv_nmos w={3u*n} l=0.45u ng={n}  $ 800 ohm a finger, triode at the class-E peak
 
-* ballast, about a quarter of the finger's on-resistance
-xrb tail drain vss rppd w=1u l=1.5u b=0 m={n}
+* ballast, under a tenth of the finger's on-resistance
+xrb tail drain vss rppd w=1u l=0.5u b=0 m={n}  $ 130 ohm, a larger share cost efficiency and left the bow over corners
 .ends pacell
 
 .subckt array dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 dr16 dr17 dr18 dr19 dr20 dr21 dr22 dr23 dr24 dr25 dr26 dr27 dr28 dr29 dr30 drain vcas vdrv vss
-xcell0 dr0 drain vcas vdrv vss pacell n=11
-xcell1 dr1 drain vcas vdrv vss pacell n=11
-xcell2 dr2 drain vcas vdrv vss pacell n=11
-xcell3 dr3 drain vcas vdrv vss pacell n=11
-xcell4 dr4 drain vcas vdrv vss pacell n=11
-xcell5 dr5 drain vcas vdrv vss pacell n=11
-xcell6 dr6 drain vcas vdrv vss pacell n=11
-xcell7 dr7 drain vcas vdrv vss pacell n=11
-xcell8 dr8 drain vcas vdrv vss pacell n=13
-xcell9 dr9 drain vcas vdrv vss pacell n=13
-xcell10 dr10 drain vcas vdrv vss pacell n=13
-xcell11 dr11 drain vcas vdrv vss pacell n=13
-xcell12 dr12 drain vcas vdrv vss pacell n=13
-xcell13 dr13 drain vcas vdrv vss pacell n=13
-xcell14 dr14 drain vcas vdrv vss pacell n=13
-xcell15 dr15 drain vcas vdrv vss pacell n=13
-xcell16 dr16 drain vcas vdrv vss pacell n=21
-xcell17 dr17 drain vcas vdrv vss pacell n=21
-xcell18 dr18 drain vcas vdrv vss pacell n=21
-xcell19 dr19 drain vcas vdrv vss pacell n=21
-xcell20 dr20 drain vcas vdrv vss pacell n=21
-xcell21 dr21 drain vcas vdrv vss pacell n=21
-xcell22 dr22 drain vcas vdrv vss pacell n=21
-xcell23 dr23 drain vcas vdrv vss pacell n=21
-xcell24 dr24 drain vcas vdrv vss pacell n=36
-xcell25 dr25 drain vcas vdrv vss pacell n=36
-xcell26 dr26 drain vcas vdrv vss pacell n=36
-xcell27 dr27 drain vcas vdrv vss pacell n=36
-xcell28 dr28 drain vcas vdrv vss pacell n=36
-xcell29 dr29 drain vcas vdrv vss pacell n=36
-xcell30 dr30 drain vcas vdrv vss pacell n=36
+xcell0 dr0 drain vcas vdrv vss pacell n=10
+xcell1 dr1 drain vcas vdrv vss pacell n=10
+xcell2 dr2 drain vcas vdrv vss pacell n=10
+xcell3 dr3 drain vcas vdrv vss pacell n=10
+xcell4 dr4 drain vcas vdrv vss pacell n=10
+xcell5 dr5 drain vcas vdrv vss pacell n=10
+xcell6 dr6 drain vcas vdrv vss pacell n=10
+xcell7 dr7 drain vcas vdrv vss pacell n=10
+xcell8 dr8 drain vcas vdrv vss pacell n=15
+xcell9 dr9 drain vcas vdrv vss pacell n=15
+xcell10 dr10 drain vcas vdrv vss pacell n=15
+xcell11 dr11 drain vcas vdrv vss pacell n=15
+xcell12 dr12 drain vcas vdrv vss pacell n=15
+xcell13 dr13 drain vcas vdrv vss pacell n=15
+xcell14 dr14 drain vcas vdrv vss pacell n=15
+xcell15 dr15 drain vcas vdrv vss pacell n=15
+xcell16 dr16 drain vcas vdrv vss pacell n=19
+xcell17 dr17 drain vcas vdrv vss pacell n=19
+xcell18 dr18 drain vcas vdrv vss pacell n=19
+xcell19 dr19 drain vcas vdrv vss pacell n=19
+xcell20 dr20 drain vcas vdrv vss pacell n=19
+xcell21 dr21 drain vcas vdrv vss pacell n=19
+xcell22 dr22 drain vcas vdrv vss pacell n=19
+xcell23 dr23 drain vcas vdrv vss pacell n=19
+xcell24 dr24 drain vcas vdrv vss pacell n=37
+xcell25 dr25 drain vcas vdrv vss pacell n=37
+xcell26 dr26 drain vcas vdrv vss pacell n=37
+xcell27 dr27 drain vcas vdrv vss pacell n=37
+xcell28 dr28 drain vcas vdrv vss pacell n=37
+xcell29 dr29 drain vcas vdrv vss pacell n=37
+xcell30 dr30 drain vcas vdrv vss pacell n=37
 
 .ends array

@@ -1,54 +1,56 @@
 * Bowdac cell drivers
 
 * AND gate and taper for one cell of n unit fingers
-* The segment's clock offset comes from narrowing the first inverter by the
-* factor slow and loading its output with cdel. Narrowing alone costs no power
-* but gives too little delay, and capacitance alone costs too much power.
-.subckt drvcell ck en dr vdd vss n=4 slow=1 cdel=1.2u
-* nand2 scaled with the cell, ck on the device next to the output
-xpa nd ck vdd vdd sg13_lv_pmos w={0.06u*n} l=0.13u
-xpb nd en vdd vdd sg13_lv_pmos w={0.06u*n} l=0.13u
-xna nd ck stack vss sg13_lv_nmos w={0.06u*n} l=0.13u  $ stacked pair as wide as the pmos
-xnb stack en vss vss sg13_lv_nmos w={0.06u*n} l=0.13u
+* The segment's clock offset comes from narrowing the nand by slow squared and
+* the first inverter by slow. Both stages then slow down alike and their rise
+* and fall errors cancel, so the switch-gate duty cycle holds at the slow
+* corners. A delay capacitor on one stage stretched the gate's high time there.
+.subckt drvcell ck en dr vdd vss n=4 slow=1
+* nand2, ck on the device next to the output
+xpa nd ck vdd vdd sg13_lv_pmos w={0.08u*n/(slow*slow)} l=0.13u
+xpb nd en vdd vdd sg13_lv_pmos w={0.08u*n/(slow*slow)} l=0.13u
+xna nd ck stack vss sg13_lv_nmos w={0.08u*n/(slow*slow)} l=0.13u  $ stacked pair as wide as the pmos
+xnb stack en vss vss sg13_lv_nmos w={0.08u*n/(slow*slow)} l=0.13u
 
-* taper of about 3 a stage up to the final inverter of the cell
-xp1 n1 nd vdd vdd sg13_lv_pmos w={0.09u*n/slow} l=0.13u
-xn1 n1 nd vss vss sg13_lv_nmos w={0.045u*n/slow} l=0.13u
-xcd n1 vss cap_cmim w={cdel} l={cdel}  $ segment clock offset
+* first inverter, the delay stage paired with the nand
+xp1 n1 nd vdd vdd sg13_lv_pmos w={0.12u*n/slow} l=0.13u
+xn1 n1 nd vss vss sg13_lv_nmos w={0.0625u*n/slow} l=0.13u  $ a little over half the pmos, centres the duty cycle at ss_cold
+
+* second inverter into the cell's final inverter
 xp2 dr n1 vdd vdd sg13_lv_pmos w={0.22u*n} l=0.13u
 xn2 dr n1 vss vss sg13_lv_nmos w={0.11u*n} l=0.13u
 .ends drvcell
 
 .subckt drivers ck en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 dr16 dr17 dr18 dr19 dr20 dr21 dr22 dr23 dr24 dr25 dr26 dr27 dr28 dr29 dr30 vdd vss
-xdrv0 ck en0 dr0 vdd vss drvcell n=11 slow=1 cdel=1.2u
-xdrv1 ck en1 dr1 vdd vss drvcell n=11 slow=1 cdel=1.2u
-xdrv2 ck en2 dr2 vdd vss drvcell n=11 slow=1 cdel=1.2u
-xdrv3 ck en3 dr3 vdd vss drvcell n=11 slow=1 cdel=1.2u
-xdrv4 ck en4 dr4 vdd vss drvcell n=11 slow=1 cdel=1.2u
-xdrv5 ck en5 dr5 vdd vss drvcell n=11 slow=1 cdel=1.2u
-xdrv6 ck en6 dr6 vdd vss drvcell n=11 slow=1 cdel=1.2u
-xdrv7 ck en7 dr7 vdd vss drvcell n=11 slow=1 cdel=1.2u
-xdrv8 ck en8 dr8 vdd vss drvcell n=13 slow=1.37 cdel=1.65u
-xdrv9 ck en9 dr9 vdd vss drvcell n=13 slow=1.37 cdel=1.65u
-xdrv10 ck en10 dr10 vdd vss drvcell n=13 slow=1.37 cdel=1.65u
-xdrv11 ck en11 dr11 vdd vss drvcell n=13 slow=1.37 cdel=1.65u
-xdrv12 ck en12 dr12 vdd vss drvcell n=13 slow=1.37 cdel=1.65u
-xdrv13 ck en13 dr13 vdd vss drvcell n=13 slow=1.37 cdel=1.65u
-xdrv14 ck en14 dr14 vdd vss drvcell n=13 slow=1.37 cdel=1.65u
-xdrv15 ck en15 dr15 vdd vss drvcell n=13 slow=1.37 cdel=1.65u
-xdrv16 ck en16 dr16 vdd vss drvcell n=21 slow=1.46 cdel=2.2u
-xdrv17 ck en17 dr17 vdd vss drvcell n=21 slow=1.46 cdel=2.2u
-xdrv18 ck en18 dr18 vdd vss drvcell n=21 slow=1.46 cdel=2.2u
-xdrv19 ck en19 dr19 vdd vss drvcell n=21 slow=1.46 cdel=2.2u
-xdrv20 ck en20 dr20 vdd vss drvcell n=21 slow=1.46 cdel=2.2u
-xdrv21 ck en21 dr21 vdd vss drvcell n=21 slow=1.46 cdel=2.2u
-xdrv22 ck en22 dr22 vdd vss drvcell n=21 slow=1.46 cdel=2.2u
-xdrv23 ck en23 dr23 vdd vss drvcell n=21 slow=1.46 cdel=2.2u
-xdrv24 ck en24 dr24 vdd vss drvcell n=36 slow=1.56 cdel=2.95u
-xdrv25 ck en25 dr25 vdd vss drvcell n=36 slow=1.56 cdel=2.95u
-xdrv26 ck en26 dr26 vdd vss drvcell n=36 slow=1.56 cdel=2.95u
-xdrv27 ck en27 dr27 vdd vss drvcell n=36 slow=1.56 cdel=2.95u
-xdrv28 ck en28 dr28 vdd vss drvcell n=36 slow=1.56 cdel=2.95u
-xdrv29 ck en29 dr29 vdd vss drvcell n=36 slow=1.56 cdel=2.95u
-xdrv30 ck en30 dr30 vdd vss drvcell n=36 slow=1.56 cdel=2.95u
+xdrv0 ck en0 dr0 vdd vss drvcell n=10 slow=1
+xdrv1 ck en1 dr1 vdd vss drvcell n=10 slow=1
+xdrv2 ck en2 dr2 vdd vss drvcell n=10 slow=1
+xdrv3 ck en3 dr3 vdd vss drvcell n=10 slow=1
+xdrv4 ck en4 dr4 vdd vss drvcell n=10 slow=1
+xdrv5 ck en5 dr5 vdd vss drvcell n=10 slow=1
+xdrv6 ck en6 dr6 vdd vss drvcell n=10 slow=1
+xdrv7 ck en7 dr7 vdd vss drvcell n=10 slow=1
+xdrv8 ck en8 dr8 vdd vss drvcell n=15 slow=1.425
+xdrv9 ck en9 dr9 vdd vss drvcell n=15 slow=1.425
+xdrv10 ck en10 dr10 vdd vss drvcell n=15 slow=1.425
+xdrv11 ck en11 dr11 vdd vss drvcell n=15 slow=1.425
+xdrv12 ck en12 dr12 vdd vss drvcell n=15 slow=1.425
+xdrv13 ck en13 dr13 vdd vss drvcell n=15 slow=1.425
+xdrv14 ck en14 dr14 vdd vss drvcell n=15 slow=1.425
+xdrv15 ck en15 dr15 vdd vss drvcell n=15 slow=1.425
+xdrv16 ck en16 dr16 vdd vss drvcell n=19 slow=1.45
+xdrv17 ck en17 dr17 vdd vss drvcell n=19 slow=1.45
+xdrv18 ck en18 dr18 vdd vss drvcell n=19 slow=1.45
+xdrv19 ck en19 dr19 vdd vss drvcell n=19 slow=1.45
+xdrv20 ck en20 dr20 vdd vss drvcell n=19 slow=1.45
+xdrv21 ck en21 dr21 vdd vss drvcell n=19 slow=1.45
+xdrv22 ck en22 dr22 vdd vss drvcell n=19 slow=1.45
+xdrv23 ck en23 dr23 vdd vss drvcell n=19 slow=1.45
+xdrv24 ck en24 dr24 vdd vss drvcell n=37 slow=1.45
+xdrv25 ck en25 dr25 vdd vss drvcell n=37 slow=1.45
+xdrv26 ck en26 dr26 vdd vss drvcell n=37 slow=1.45
+xdrv27 ck en27 dr27 vdd vss drvcell n=37 slow=1.45
+xdrv28 ck en28 dr28 vdd vss drvcell n=37 slow=1.45
+xdrv29 ck en29 dr29 vdd vss drvcell n=37 slow=1.45
+xdrv30 ck en30 dr30 vdd vss drvcell n=37 slow=1.45
 .ends drivers

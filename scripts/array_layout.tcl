@@ -2,17 +2,17 @@
 
 # Set the unit finger in um, and the fingers and cells of each segment
 set unit {
-    pmos_w 0.26 pmos_l 0.13
+    pmos_w 0.20 pmos_l 0.13
     nmos_w 0.17 nmos_l 0.13
     switch_w 1.2 switch_l 0.13
     cascode_w 3.0 cascode_l 0.45
-    ballast_w 1.0 ballast_l 1.5
+    ballast_w 1.0 ballast_l 0.5
 }
 set segments {
-    1 {fingers 11 cells 8}
-    2 {fingers 13 cells 8}
-    3 {fingers 21 cells 8}
-    4 {fingers 36 cells 7}
+    1 {fingers 10 cells 8}
+    2 {fingers 15 cells 8}
+    3 {fingers 19 cells 8}
+    4 {fingers 37 cells 7}
 }
 
 # Order the segments along the drain bus, lower row then upper row, left to right

@@ -34,7 +34,7 @@ LOAD_PARTS = {
     "rcs": ("series arm, capacitor loss resistor", "v(xload.sc)", "v(out)"),
     "rcp": ("shunt capacitor, parallel loss resistor", "v(out)", None),
 }
-CAP_LABELS = {"shunt": "on-chip shunt capacitor", "drainbus": "on-chip drain bus estimate"}
+CAP_LABELS = {"shunt": "on-chip shunt capacitor"}
 LOAD_VALUES = ["@l.xload.ld[inductance]", "@l.xload.ls[inductance]", "@c.xload.cs[capacitance]",
                "@c.xload.cp[capacitance]", "@r.xload.rld[resistance]", "@r.xload.rls[resistance]",
                "@r.xload.rcs[resistance]", "@r.xload.rcp[resistance]", "@r.xload.rant[resistance]"]
@@ -190,7 +190,7 @@ def netlist(folder):
     if bench is None:
         fail("no codes bench in signoff/bowdac.toml")
     instances = core_instances()
-    for name in ("array", "shunt", "drainbus"):
+    for name in ("array", "shunt"):
         if name not in bench.get("cell", []) or name not in instances:
             fail(f"cell {name} is not in the codes bench or in bowdac_core")
     parts = []
@@ -203,7 +203,7 @@ def netlist(folder):
         if name == "array":
             text, design["nodes"] = instrument_array(text)
             design["fingers"] = [int(match) for match in re.findall(r"^xcell\d+ .* pacell n=(\d+)", text, re.M)]
-        elif name in ("shunt", "drainbus"):
+        elif name in CAP_LABELS:
             text, probes = instrument_caps(text, name)
             prefix = f"xcore.{instances[name]}"
             for probe, node in probes:

@@ -12,6 +12,15 @@ ROOT = Path(__file__).resolve().parent.parent
 F0 = 2.4e9
 
 
+@pytest.fixture(autouse=True)
+def schematic_netlist(tmp_path, monkeypatch):
+    # a schematic array, whose inner nets are reached through the cell hierarchy
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt array dr0 drain vcas vdrv vss\nxcell0 dr0 drain vcas vdrv vss pacell n=11\n.ends array\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    return path
+
+
 def load_codes():
     spec = importlib.util.spec_from_file_location("codes", ROOT / "benches" / "codes.py")
     module = importlib.util.module_from_spec(spec)
@@ -19,7 +28,7 @@ def load_codes():
     return module
 
 
-def table(codes, mid_peaks=None, drop=None):
+def table(codes, mid_peaks=None, drop=None, probe="v(xcore.xarray.xcell{}.{})", duties=None):
     # 20 cycles on an uneven time grid
     t = np.sort(np.concatenate([np.linspace(0, 20 / F0, 8001), np.linspace(1e-12, 20 / F0 - 1e-12, 777)]))
     phase = 2 * np.pi * F0 * t
@@ -35,9 +44,14 @@ def table(codes, mid_peaks=None, drop=None):
     peaks = mid_peaks or {k: 1.0 for k in codes.PROBED}
     for k in codes.PROBED:
         mid = np.where(gate_on, 0.05, peaks[k])
-        columns[f"v(xcore.xarray.xcell{k}.mid)"] = mid
-        columns[f"v(xcore.xarray.xcell{k}.tail)"] = mid + np.where(gate_on, 0.3, 2.0)
-        columns[f"v(xcore.xarray.xcell{k}.gate)"] = np.where(gate_on, 1.2, 0.0)
+        columns[probe.format(k, "mid")] = mid
+        columns[probe.format(k, "tail")] = mid + np.where(gate_on, 0.3, 2.0)
+        columns[probe.format(k, "gate")] = np.where(gate_on, 1.2, 0.0)
+        if duties:
+            # a trapezoid gate with 20 ps edges, high for the given share of the period
+            share = (t * F0) % 1.0
+            edge = 20e-12 * F0
+            columns[probe.format(k, "gate")] = 1.2 * np.interp(share, [0, edge, duties[k] / 100, duties[k] / 100 + edge, 1], [0, 1, 1, 0, 0])
     if drop:
         del columns[drop]
     return columns
@@ -74,3 +88,22 @@ def test_missing_probe_fails():
     codes = load_codes()
     with pytest.raises(MeasureError):
         codes.measure(table(codes, drop="i(vvpa)"), vdd=1.2, vpa=0.8)
+
+
+def test_extracted_array_names(schematic_netlist):
+    print("codes measure: the extracted array's flat inner net names")
+    schematic_netlist.write_text(".subckt array dr0 drain vcas vdrv vss\nm1 xcell0_mid xcell0_gate vss vss sg13_lv_nmos\n.ends array\n")
+    codes = load_codes()
+    figures = codes.measure(table(codes, probe="v(xcore.xarray.xcell{}_{})"), vdd=1.2, vpa=0.8)
+    assert figures["lv_peak"] == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(MeasureError):
+        codes.measure(table(codes), vdd=1.2, vpa=0.8)
+
+
+@pytest.mark.parametrize("order", [[50.0, 51.0, 52.0, 56.0], [56.0, 52.0, 51.0, 50.0]])
+def test_gate_duty_by_cell(order):
+    print(f"codes measure: switch-gate duty cycles {order}")
+    codes = load_codes()
+    duties = dict(zip(codes.PROBED, order))
+    measured = codes.gate_duty(table(codes, duties=duties))
+    assert measured == pytest.approx(order, abs=0.05)
