@@ -108,7 +108,7 @@ def write_step(path, envelope_cycles):
     envelope = np.array(envelope_cycles)[np.minimum((t * F0).astype(int), cycles - 1)]
     out = envelope * np.cos(2 * np.pi * F0 * t)
     write_table(path, {"time": t, "v(out)": out, "v(drain)": 0.8 + 2 * out,
-                       "v(xdut.xcore.xarray.xcell30.mid)": 0.5 + 0.1 * out})
+                       "v(xdut.xcore.xarray.xcell30_mid)": 0.5 + 0.1 * out})
 
 
 def run_step(tmp_path, monkeypatch, capsys, envelope):
