@@ -64,5 +64,6 @@ crossed: build
 
 # extracted array with each cell's parallel fingers merged, so that a code run takes seconds, not minutes
 build/extracted/array_merged.spice: build/array/array.gds scripts/merge_fingers.py cells/array.sp
-	signoff extract signoff/array.toml array
+	rm -f $@
+	signoff extract signoff/array.toml array -D merged=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/array.spice $@

@@ -10,7 +10,7 @@ import numpy as np
 from bowdac_measure import MeasureError, testmode, waveform
 
 FORCE_AMPS = 1e-3
-FINGERS = [8 * 10, 8 * 15, 8 * 19, 7 * 37]
+FINGERS = [8 * 10, 8 * 15, 8 * 19, 7 * 36]
 
 # readings just before each test_clk edge, with the state each must show
 READINGS = [(19e-9, 0), (39e-9, 1), (59e-9, 2), (79e-9, 3), (99e-9, 4), (119e-9, 0)]

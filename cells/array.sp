@@ -39,12 +39,12 @@ xcell20 dr20 drain vcas vdrv vss pacell n=19
 xcell21 dr21 drain vcas vdrv vss pacell n=19
 xcell22 dr22 drain vcas vdrv vss pacell n=19
 xcell23 dr23 drain vcas vdrv vss pacell n=19
-xcell24 dr24 drain vcas vdrv vss pacell n=37
-xcell25 dr25 drain vcas vdrv vss pacell n=37
-xcell26 dr26 drain vcas vdrv vss pacell n=37
-xcell27 dr27 drain vcas vdrv vss pacell n=37
-xcell28 dr28 drain vcas vdrv vss pacell n=37
-xcell29 dr29 drain vcas vdrv vss pacell n=37
-xcell30 dr30 drain vcas vdrv vss pacell n=37
+xcell24 dr24 drain vcas vdrv vss pacell n=36
+xcell25 dr25 drain vcas vdrv vss pacell n=36
+xcell26 dr26 drain vcas vdrv vss pacell n=36
+xcell27 dr27 drain vcas vdrv vss pacell n=36
+xcell28 dr28 drain vcas vdrv vss pacell n=36
+xcell29 dr29 drain vcas vdrv vss pacell n=36
+xcell30 dr30 drain vcas vdrv vss pacell n=36
 
 .ends array

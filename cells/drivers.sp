@@ -17,8 +17,8 @@ xp1 n1 nd vdd vdd sg13_lv_pmos w={0.12u*n/slow} l=0.13u
 xn1 n1 nd vss vss sg13_lv_nmos w={0.0625u*n/slow} l=0.13u  $ a little over half the pmos, centres the duty cycle at ss_cold
 
 * second inverter into the cell's final inverter
-xp2 dr n1 vdd vdd sg13_lv_pmos w={0.22u*n} l=0.13u
-xn2 dr n1 vss vss sg13_lv_nmos w={0.11u*n} l=0.13u
+xp2 dr n1 vdd vdd sg13_lv_pmos w={0.21u*n} l=0.13u
+xn2 dr n1 vss vss sg13_lv_nmos w={0.105u*n} l=0.13u
 .ends drvcell
 
 .subckt drivers ck en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 dr16 dr17 dr18 dr19 dr20 dr21 dr22 dr23 dr24 dr25 dr26 dr27 dr28 dr29 dr30 vdd vss
@@ -38,19 +38,19 @@ xdrv12 ck en12 dr12 vdd vss drvcell n=15 slow=1.425
 xdrv13 ck en13 dr13 vdd vss drvcell n=15 slow=1.425
 xdrv14 ck en14 dr14 vdd vss drvcell n=15 slow=1.425
 xdrv15 ck en15 dr15 vdd vss drvcell n=15 slow=1.425
-xdrv16 ck en16 dr16 vdd vss drvcell n=19 slow=1.45
-xdrv17 ck en17 dr17 vdd vss drvcell n=19 slow=1.45
-xdrv18 ck en18 dr18 vdd vss drvcell n=19 slow=1.45
-xdrv19 ck en19 dr19 vdd vss drvcell n=19 slow=1.45
-xdrv20 ck en20 dr20 vdd vss drvcell n=19 slow=1.45
-xdrv21 ck en21 dr21 vdd vss drvcell n=19 slow=1.45
-xdrv22 ck en22 dr22 vdd vss drvcell n=19 slow=1.45
-xdrv23 ck en23 dr23 vdd vss drvcell n=19 slow=1.45
-xdrv24 ck en24 dr24 vdd vss drvcell n=37 slow=1.45
-xdrv25 ck en25 dr25 vdd vss drvcell n=37 slow=1.45
-xdrv26 ck en26 dr26 vdd vss drvcell n=37 slow=1.45
-xdrv27 ck en27 dr27 vdd vss drvcell n=37 slow=1.45
-xdrv28 ck en28 dr28 vdd vss drvcell n=37 slow=1.45
-xdrv29 ck en29 dr29 vdd vss drvcell n=37 slow=1.45
-xdrv30 ck en30 dr30 vdd vss drvcell n=37 slow=1.45
+xdrv16 ck en16 dr16 vdd vss drvcell n=19 slow=1.5
+xdrv17 ck en17 dr17 vdd vss drvcell n=19 slow=1.5
+xdrv18 ck en18 dr18 vdd vss drvcell n=19 slow=1.5
+xdrv19 ck en19 dr19 vdd vss drvcell n=19 slow=1.5
+xdrv20 ck en20 dr20 vdd vss drvcell n=19 slow=1.5
+xdrv21 ck en21 dr21 vdd vss drvcell n=19 slow=1.5
+xdrv22 ck en22 dr22 vdd vss drvcell n=19 slow=1.5
+xdrv23 ck en23 dr23 vdd vss drvcell n=19 slow=1.5
+xdrv24 ck en24 dr24 vdd vss drvcell n=36 slow=1.5
+xdrv25 ck en25 dr25 vdd vss drvcell n=36 slow=1.5
+xdrv26 ck en26 dr26 vdd vss drvcell n=36 slow=1.5
+xdrv27 ck en27 dr27 vdd vss drvcell n=36 slow=1.5
+xdrv28 ck en28 dr28 vdd vss drvcell n=36 slow=1.5
+xdrv29 ck en29 dr29 vdd vss drvcell n=36 slow=1.5
+xdrv30 ck en30 dr30 vdd vss drvcell n=36 slow=1.5
 .ends drivers

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. A second reading of the plan added three cases
-(rows 11 to 13). The table keeps each failing case, its severity, the fix as
-built, and the test or run that now covers it. Where a figure is quoted, it
-comes from the schematic.
+(rows 11 to 13), and the review of the plan's second revision, which added the
+switch-gate duty cycle and the overdrive regulator, added rows 14 to 18. The
+table keeps each failing case, its severity, the fix as built, and the test or
+run that now covers it. Each quoted figure names whether it comes from the
+schematic or the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +32,7 @@ comes from the schematic.
      - A 400 um cascode saturates at the class-E peak current, so the array
        acts as a current source.
      - serious
-     - The cascode is 1836 um (612 fingers of 3 um) at L = 0.45 um. Its peak
+     - The cascode is 1833 um (611 fingers of 3 um) at L = 0.45 um. Its peak
        Vds in the on half is printed.
      - ``codes.cascode_vds_peak_v`` at every corner
    * - 3
@@ -45,18 +47,19 @@ comes from the schematic.
    * - 4
      - The ballast made the switches wider and broke the driver power row.
      - serious
-     - The lv switch width is set by driver power (734 um), and the ballast was
-       cut to about a quarter of the finger's on-resistance (row 11 and the
-       failure record).
+     - The lv switch width is set by driver power (733 um), and the ballast was
+       cut to 130 ohm a finger, under a tenth of the finger's on-resistance
+       (row 11 and the failure records).
      - ``codes.driver_mw`` at tt
    * - 5
      - Linearity over corners stays marginal, and a replica bias loop cannot
        help.
      - serious
-     - No replica loop. Segment finger counts (11, 13, 21 and 36 fingers)
-       were fitted to the transistor sweep at tt. The minimax fit over the four
-       corners has not been done yet, so each corner's figure is recorded as an
-       attempt.
+     - No replica loop on the cascode gates. The segment finger counts are
+       fitted minimax over the four corners' transistor sweeps
+       (``scripts/fit_fingers.py``). The fit cannot bring the slow corners'
+       downward bow and ff_cold's upward bow both under 4 %, so the row stays
+       pending with its attempts recorded.
      - ``codes.inl_pct_fs`` at every corner, attempts in ``doc/failures.rst``
    * - 6
      - Test mode had no "none" state and no current path for the forced 1 mA.
@@ -86,15 +89,19 @@ comes from the schematic.
    * - 9
      - The drawn array had no DRC or LVS.
      - moderate
-     - Not built yet. The array layout and its configuration of kind analog
-       stand in the pending list.
-     - pending: ``array-layout``
+     - The array is drawn by ``scripts/array_layout.tcl`` from the kit's Magic
+       generators and has its own configuration of kind analog with DRC, LVS,
+       the extracted netlist and the segment-conductance row. Every testbench
+       of ``signoff/bowdac.toml`` simulates the extracted array.
+     - ``signoff run signoff/array.toml``, and its planted layout fault
    * - 10
      - CPU and CI time were undercounted.
      - moderate
      - The codes bench leaves ``ctrl`` out and drives ``en`` from kit
        standard-cell buffers. The step and test-mode testbenches keep ``ctrl``
-       as transistors.
+       as transistors. The extracted array is simulated with each cell's
+       parallel fingers merged (``scripts/merge_fingers.py``) and KLU, because
+       finger by finger one code run took over 5 minutes.
      - CI wall time in the README
    * - 11
      - Off cells' cascode channels load the drain. At low codes the channel
@@ -119,7 +126,52 @@ comes from the schematic.
      - ``vcas`` carries RF current from the cascode channels and had no
        decoupling.
      - serious
-     - The array decouples ``vcas`` to ``vss`` with 15 pF of cap_cmim and an
-       hv MOS capacitor of 88 pF at 2.4 GHz. Every testbench feeds ``vcas`` through 5 ohm and 1 nH, the highest source
+     - The ``vcasdec`` block decouples ``vcas`` to ``vss`` with 15 pF of
+       cap_cmim and an hv MOS capacitor of 88 pF at 2.4 GHz. Every testbench feeds ``vcas`` through 5 ohm and 1 nH, the highest source
        impedance allowed. The README states it.
      - row ``vcas_ripple`` (at most 100 mV) at every corner
+   * - 14
+     - A DC replica does not see the whole bow. At ss_cold the finger is only
+       6.5 % weaker than at tt, yet the bow is 3.5 % of full scale deeper, and
+       the first cut's switch gate was high for 57 to 60 % of the period at the
+       slow corners.
+     - serious
+     - The switch-gate duty cycle is held to 50 +- 3 % at every corner by
+       paired delay stages in ``drivers`` (row ``gate_duty``). The scratch run
+       with ``vdrv`` fed from a bench supply at each corner's target level left
+       9.6 to 15.3 % of full scale of bow and cost up to 4.5 dB of output, so
+       ``odreg`` was not built. The widths are fitted minimax over the corners
+       instead.
+     - row ``gate_duty`` at every corner; the scratch run in the failure
+       records; ``codes.inl_pct_fs`` at every corner
+   * - 15
+     - Regulating every corner down to ss_hot's strength costs output power
+       that the budgets cannot buy back.
+     - serious
+     - No regulator is built, so no corner is regulated down. The finger was
+       settled at ss_hot first: the ballast was cut and wider cascodes were
+       tried and dropped (failure records). The array still reaches only about
+       7 dBm at ss_hot, so the peak power row stays pending there.
+     - ``codes.pout_dbm``, ``codes.de31_pct`` at ss_hot; ``codes.driver_mw``
+       at tt
+   * - 16
+     - ``vdrv`` has no way down after a code step down, test-mode entry or a
+       late ``vcas``.
+     - serious
+     - Not applicable as built. ``vdrv`` is tied to ``vdd`` in the core and
+       carries no regulator or decoupling of its own, so it follows the
+       supply. The net stays separate in the drawn array for a later
+       regulator.
+     - ``testmode.ratio_error_pct`` at every corner; ``step.settle_cycles``
+   * - 17
+     - A single-stage OTA cannot reach the pass device's off level.
+     - moderate
+     - Not applicable as built, because no regulator is built (row 14).
+     - none, no OTA in the design
+   * - 18
+     - AC analysis cannot see the regulator loop at code 31.
+     - moderate
+     - Not applicable as built, because no regulator is built (row 14). The
+       only feedback loop is the receiver's, shown by its AC loop gain and
+       start-up.
+     - ``receiver.phase_margin_deg``, ``receiver.startup_ns`` at every corner

@@ -2,11 +2,13 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and its fix, with the run that showed
-it. Scratch runs drove the switch array and the load from ideal clock edges
-(30 ps) in place of ``clkrx`` and ``clktree``. They were used to size the array
-and are not part of the project, so their figures cannot be reproduced from
-it. Every other figure comes from the schematic through ``signoff sim`` or
-``signoff run`` as named.
+it. The first scratch runs drove the switch array and the load from ideal
+clock edges (30 ps) in place of ``clkrx`` and ``clktree``. Later scratch runs
+used the codes testbench's deck on copies of the cells with their sizes as
+parameters. Scratch runs are not part of the project, so their figures cannot
+be reproduced from it. Every other figure comes from ``signoff sim``,
+``signoff run`` or a make target as named, from the schematic or from the
+extracted array as stated.
 
 Ballast at 65 % of the cell on-resistance
 -----------------------------------------
@@ -108,89 +110,229 @@ clock. On this circuit low codes lag at tt, because the off cells' cascode
 channel capacitance makes the load more capacitive at low drain swing.
 Segment 1 takes the earliest clock instead, and segment 4 the latest.
 
-Linearity and phase spread over corners
----------------------------------------
+Switch-gate duty cycle at the slow corners
+------------------------------------------
 
-The finger counts (11, 13, 21 and 36 fingers a cell) were fitted to one
-transistor sweep at tt. The minimax fit over the four corners has not been
-made. The attempts recorded so far are listed below.
+The first-cut drivers held the switch gate high for 52.5 % of the period at
+tt, 58.9 % at ss_hot and 60.3 % at ss_cold (``signoff sim signoff/bowdac.toml
+codes`` at each corner, schematic, figure ``duty_pct``). A scratch run that
+probed every stage at ss_cold showed the cause. Each slower segment took its
+delay from one stage, a first inverter narrowed and loaded with a capacitor.
+At ss_cold that stage no longer completed its swing (0.18 to 0.99 V in
+segment 4), its slow falling edge stretched the high time, and the gate of
+segment 4 was high for 59.5 % against 53.6 % in segment 1.
 
-.. list-table::
-   :header-rows: 1
+The delay now comes from two stages that slow down alike. The NAND2 is
+narrowed by the segment's factor squared and the first inverter by the
+factor, so the NAND's rise pairs with the inverter's fall and the errors
+cancel. No delay capacitor is left. The ck driver and the first inverter's
+NMOS set the centre. The duty cycle is a row of the project's own
+(``gate_duty``, 47 to 53 %).
 
-   * - Attempt
-     - Run
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - 1
-     - ``signoff sim signoff/bowdac.toml codes``, schematic, first full
-       circuit with the fixed-NAND drivers
-     - INL 1.79 %, spread 8.4 deg
-     - not settled
-     - not settled
-     - INL 5.50 %, spread 2.9 deg
-   * - 2
-     - ``signoff sim signoff/bowdac.toml codes --corner CORNER``, schematic,
-       scaled NAND, delay capacitors of 2.2, 5.4, 7.9 and 7.3 fF, 12 cycles a
-       code
-     - INL 2.43 %, spread 6.4 deg
-     - INL 7.97 %, spread 15.9 deg
-     - not settled
-     - INL 5.68 %, spread 13.3 deg
-   * - 3
-     - ``signoff run signoff/bowdac.toml`` in CI, schematic, first inverters
-       narrowed with small delay capacitors, 20 cycles a code
-     - INL 2.86 %, spread 3.4 deg
-     - INL 9.38 %, spread 5.5 deg
-     - INL 6.72 %, spread 6.0 deg
-     - INL 5.62 %, spread 9.1 deg
+Holding the duty cycle costs output power at the slow corners, where a long
+on time had made up for the weak switch. In scratch runs at code 31, ss_hot
+gave 7.87 dBm at a 58 % duty cycle, 7.61 dBm at about 52 % and 6.92 dBm at
+about 49 %. This is most of the drop in peak power at ss_hot from attempt 1
+to attempt 3 below.
 
-The phase spread now meets its 12 degree limit at every corner. Linearity is
-missed at three corners. The curve bows down at the slow corners, where the
-switch on-resistance is high and the nonlinear sizing overcorrects, and up at
-ff_cold. A fixed set of widths fitted over all four corners cannot bring
-9.4 % at ss_hot and 5.6 % of the other sign at ff_cold both under 4 %, so the
-next attempt needs an on-resistance that moves less with the corner (a larger
-share of ballast, which costs efficiency, or a wider cascode).
+Drain network retune
+--------------------
 
-Peak power and efficiency
--------------------------
-
-The slow corners miss the power and efficiency rows. The on-resistance rises
-by about half at ss_hot and the drain supply falls to 0.72 V. The cascodes'
-middle nodes also charge to about 1 V in every cycle (``lv_peak_v``) and are
-discharged by the switches. An estimate from about 2.5 pF of middle-node
-capacitance puts that loss near 6 mW of the 32 mW drawn at tt. It was not
-separated in a simulation.
+The first cut turns the switch on with the drain at 0.87 V at tt (0.94 V at
+ss_hot). Scratch runs at code 31 (the codes testbench deck on parameterised
+copies of the cells, outside the project) moved the load toward zero-voltage
+turn-on. A smaller L_D lowered the drain voltage at turn-on but raised the
+drain's lowest level and lost efficiency, because the switch, about 4.5 ohm in
+all at ss_hot against R_L = 16 ohm, cannot carry the larger circulating
+current.
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
-     - Run
+   * - L_D
+     - Drain at turn-on, tt
+     - Drain efficiency, tt
+     - Drain efficiency, ss_hot
+   * - 1.2 nH
+     - 0.87 V
+     - 32.9 %
+     - 26.4 %
+   * - 0.9 nH
+     - 0.75 V
+     - 31.7 %
+     - 25.4 %
+   * - 0.75 nH
+     - 0.67 V
+     - 29.3 %
+     - 23.5 %
+   * - 0.6 nH
+     - 0.61 V
+     - 24.3 %
+     - 19.4 %
+
+Leaving out the 0.6 pF shunt lost 3 to 5 points more at each L_D. R_L of
+14 and 12 ohm (the L-match recomputed) gave 35.6 % and 32.2 % at tt against
+36.6 % at 16 ohm, and less power at ss_hot. The network stays at L_D = 1.2 nH
+and R_L = 16 ohm.
+
+Switch finger
+-------------
+
+The loss tables below put most of ss_hot's loss in the cascode and in the
+middle nodes. Scratch runs at code 31 tried a stronger finger that costs no
+driver power. Wider cascodes lost efficiency, because their extra source and
+drain capacitance is charged and dumped every cycle. A smaller ballast helped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finger
      - tt
      - ss_hot
-     - ss_cold
-     - ff_cold
-   * - 1
-     - ``signoff run signoff/bowdac.toml`` in CI, schematic
+   * - first cut: 3 um cascode, 460 ohm ballast
      - 10.35 dBm, 32.9 %
      - 7.87 dBm, 26.4 %
-     - 9.04 dBm, 31.8 %
-     - 12.35 dBm, 38.2 %
+   * - 5 um cascode, 460 ohm
+     - 10.20 dBm, 27.7 %
+     - 7.63 dBm, 21.4 %
+   * - 8 um cascode, 230 ohm
+     - 9.68 dBm, 19.3 %
+     - 6.60 dBm, 13.6 %
+   * - 3 um cascode, 230 ohm
+     - 10.68 dBm, 34.9 %
+     - 8.19 dBm, 28.1 %
+   * - 3 um cascode, 87 ohm
+     - 10.85 dBm, 36.1 %
+     - 8.37 dBm, 29.0 %
+   * - 2 um cascode, 87 ohm
+     - 10.31 dBm, 35.7 %
+     - 7.76 dBm, 28.5 %
 
-Drain efficiency at code 16 (stretch)
--------------------------------------
+The ballast is now 130 ohm a finger (rppd 1 um by 0.5 um). It costs about
+half a point of efficiency against 32 ohm and keeps the drawn resistor short.
 
-The stretch row for drain efficiency at code 16 (at least 20 %) is met only at
-ff_cold. Its loss was not separated in a simulation. The likely shares are
-the off cells' cascode channel capacitance, which the ballast turns into a
-lossy load at low drain swing (see the first record above), and a class-E
-load tuned for full code.
+Holding the switch strength
+---------------------------
+
+Before a regulator was designed, a scratch run fed the final inverters from
+an ideal bench supply on ``vdrv`` (a diagnostic, never a testbench) and ran the
+code sweep at each corner. Each level makes one finger read 2531 ohm at a
+0.3 V drain, which ss_hot reaches at 1.04 V (its 1.08 V supply less the 40 mV
+allowed for a pass device). The run used a finger with a 32 ohm ballast
+(rppd 4 um by 0.5 um), finger counts of 11, 13, 21 and 36, and the paired
+delay stages.
 
 .. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdrv
+     - Output, code 31
+     - Drain efficiency
+     - Switch-gate duty cycle
+     - Amplitude deviation
+   * - tt
+     - 0.904 V
+     - 5.89 dBm
+     - 24.2 %
+     - 43.6 to 44.2 %
+     - 13.5 % of full scale
+   * - ss_hot
+     - 1.040 V
+     - 6.87 dBm
+     - 27.1 %
+     - 49.7 to 51.5 %
+     - 9.6 %
+   * - ss_cold
+     - 0.955 V
+     - 4.38 dBm
+     - 23.2 %
+     - 45.6 to 47.6 %
+     - 13.1 %
+   * - ff_cold
+     - 0.831 V
+     - 6.30 dBm
+     - 23.7 %
+     - 41.8 to 42.2 %
+     - 15.3 %
+
+Equal DC on-resistance does not give equal switching strength. The lower
+``vdrv`` slows the final inverter's rising edge, shortens the on time to 42 to
+44 % and makes every corner but ss_hot weaker than ss_hot, so the bow spreads
+by 5.7 % of full scale between corners at code 16, far above the 1.5 % that a
+DC replica needs. Output power falls by 4.5 dB at tt. A DC-replica
+regulator (``odreg``) was therefore not built. A switching replica would hold
+the corners together only by bringing every corner down to ss_hot's
+strength, which the array reaches at about 7 dBm, so it cannot meet the peak
+power row either. The widths are fitted for the remaining bow instead, and
+``vdrv`` stays a separate net tied to ``vdd``.
+
+Extracted array too slow to simulate
+------------------------------------
+
+With the array drawn, signoff's extraction lists every finger as its own
+device (3055 transistors and resistors). One code run at tt then took over
+5 minutes with the default solver and 3.5 minutes with KLU, against 37 s on
+the schematic. ``scripts/merge_fingers.py`` merges each cell's parallel fingers
+into one device with the summed width, finger count and diffusion, and keeps
+every extracted capacitor. With KLU a code run now takes about 42 s.
+
+Attempts at the corner rows
+---------------------------
+
+The tables below hold every recorded attempt at the rows that are missed at
+some corner. Attempt 1 is the first cut, whose earlier driver variants are
+listed as 1a and 1b. Attempt 2 holds the duty cycle, cuts the ballast to
+130 ohm and refits the finger counts minimax over the four corners' sweeps
+(``scripts/fit_fingers.py``). Attempt 3 follows the scratch run above: no
+regulator, the widths refitted on the extracted array at the final drive.
+
+.. list-table:: Linearity (% of full scale) and phase spread (degrees)
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 1a
+     - ``signoff sim signoff/bowdac.toml codes``, schematic, fixed-NAND
+       drivers
+     - 1.79, 8.4
+     - not settled
+     - not settled
+     - 5.50, 2.9
+   * - 1b
+     - ``signoff sim signoff/bowdac.toml codes --corner CORNER``, schematic,
+       scaled NAND, delay capacitors, 12 cycles a code
+     - 2.43, 6.4
+     - 7.97, 15.9
+     - not settled
+     - 5.68, 13.3
+   * - 1
+     - ``signoff run signoff/bowdac.toml`` in CI, schematic, fingers 11, 13,
+       21 and 36
+     - 2.86, 3.4
+     - 9.38, 5.5
+     - 6.72, 6.0
+     - 5.62, 9.1
+   * - 2
+     - ``signoff sim signoff/bowdac.toml codes --corner CORNER --schematic``,
+       fingers 10, 15, 19 and 37
+     - 2.36, 5.7
+     - 6.65, 7.6
+     - 4.20, 9.4
+     - 7.00, 12.4
+   * - 3
+     - ``signoff sim signoff/bowdac.toml codes --corner CORNER``, extracted
+       array, fingers 10, 15, 19 and 36
+     - 3.30, 5.0
+     - 8.23, 8.9
+     - 6.14, 10.7
+     - 7.75, 10.5
+
+.. list-table:: Peak output power (dBm) and drain efficiency (%), code 31
    :header-rows: 1
 
    * - Attempt
@@ -201,10 +343,74 @@ load tuned for full code.
      - ff_cold
    * - 1
      - ``signoff run signoff/bowdac.toml`` in CI, schematic
-     - 16.1 %
-     - 11.3 %
-     - 14.4 %
-     - 21.7 %
+     - 10.35, 32.9
+     - 7.87, 26.4
+     - 9.04, 31.8
+     - 12.35, 38.2
+   * - 2
+     - as attempt 2 above, schematic
+     - 10.43, 34.6
+     - 7.10, 27.1
+     - 8.25, 32.3
+     - 12.59, 40.2
+   * - 3
+     - ``signoff sim signoff/bowdac.toml codes --corner CORNER``, extracted
+       array, fingers 10, 15, 19 and 36
+     - 10.33, 35.4
+     - 6.69, 26.5
+     - 7.87, 32.1
+     - 12.53, 41.6
+
+.. list-table:: Drain efficiency at code 16 (%, stretch)
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 1
+     - ``signoff run signoff/bowdac.toml`` in CI, schematic
+     - 16.1
+     - 11.3
+     - 14.4
+     - 21.7
+   * - 2
+     - as attempt 2 above, schematic
+     - 18.2
+     - 12.7
+     - 15.9
+     - 24.2
+   * - 3
+     - ``signoff sim signoff/bowdac.toml codes --corner CORNER``, extracted
+       array, fingers 10, 15, 19 and 36
+     - 18.1
+     - 11.5
+     - 14.7
+     - 25.1
+
+What limits the rows
+--------------------
+
+After three attempts the peak power, drain efficiency and linearity rows are
+still missed at the corners named below, and they stay in
+``signoff/pending`` with their best figures.
+
+Linearity follows the switch strength. Segmented sizing straightens the curve
+for one ratio of load to switch conductance, and the slow corners' weaker
+switch bows the curve down while ff_cold's stronger one bows it up. A minimax
+fit over the corners only centres the two ends, near 7 % of full scale each.
+Holding the strength with the final inverters' supply failed in the scratch
+run above, because the switching strength follows the gate edges and the
+duty cycle as well as the DC on-resistance.
+
+Peak power and efficiency at the slow corners are limited by the switch. At
+ss_hot the array's on-resistance is about 4.5 ohm against R_L = 16 ohm, the
+drain supply is 0.72 V, and about 5 mW of the 23 mW drawn goes into the middle
+nodes and hard turn-on. More lv width would break the 12 mW driver power row
+at tt, a wider cascode loses more in capacitance than it saves, and a smaller
+L_D for zero-voltage turn-on loses efficiency with this switch.
 
 Losses at code 31
 -----------------

@@ -12,7 +12,7 @@ set segments {
     1 {fingers 10 cells 8}
     2 {fingers 15 cells 8}
     3 {fingers 19 cells 8}
-    4 {fingers 37 cells 7}
+    4 {fingers 36 cells 7}
 }
 
 # Order the segments along the drain bus, lower row then upper row, left to right

@@ -18,11 +18,11 @@ the kit's standard cells by the build.
 
 ```
  rfclk (50 ohm) -> clkrx -> clktree ----------> drivers x31 -> array (31 cells) --> drain -> off-chip load -> 50 ohm
-                   self-biased  hold gate         AND + taper   final inverter,        |
+                   self-biased  hold gate         AND + taper   final inverter (vdrv), |
                    inverter       ^                  ^           lv switch, hv cascode, +-- shunt (cap_cmim)
                                   |                  | en[30:0]  rppd ballast           +-- testgate -> force, sense
- code[4:0] -------------------> ctrl (decoder, sequencer)
- test_en, test_clk, test_rst_n ->  hold, tg_en, seg[2:0]
+ code[4:0] -------------------> ctrl (decoder, sequencer)          ^
+ test_en, test_clk, test_rst_n ->  hold, tg_en, seg[2:0]            vdrv tied to vdd    vcas -> vcasdec
 ```
 
 `bowdac_core` (`cells/bowdac_core.sp`) holds every analog block. `bowdac`
@@ -32,9 +32,10 @@ the kit's standard cells by the build.
 |---|---|---|
 | clkrx | `cells/clkrx.sp` | cap_cmim coupling, self-biased lv inverter with rppd feedback, second inverter |
 | clktree | `cells/clktree.sp` | hold gate (ck = clk or hold) and the buffer into the 31 AND inputs |
-| drivers | `cells/drivers.sp` | per cell a NAND2 and two inverters, scaled with the cell; the first inverter's width sets the segment's clock offset |
-| array | `cells/array.sp` | 31 cells of 11, 13, 21 and 36 unit fingers (segments 1 to 4): final inverter, 1.2 um lv switch finger, 3 um hv cascode finger, 460 ohm rppd ballast finger; vcas decoupling |
-| shunt | `cells/shunt.sp` | 0.6 pF cap_cmim from drain to ground |
+| drivers | `cells/drivers.sp` | per cell a NAND2 and two inverters, scaled with the cell; the NAND2 and first inverter, narrowed together, set the segment's clock offset |
+| array | `cells/array.sp`, drawn by `scripts/array_layout.tcl` | 31 cells of 10, 15, 19 and 37 unit fingers (segments 1 to 4): final inverter on `vdrv`, 1.2 um lv switch finger, 3 um hv cascode finger, 130 ohm rppd ballast finger |
+| vcasdec | `cells/vcasdec.sp` | vcas decoupling, 15 pF of cap_cmim and an hv MOS capacitor |
+| shunt | `cells/shunt.sp` | 0.46 pF cap_cmim from drain to ground |
 | testgate | `cells/testgate.sp` | force and sense gates, each two hv NMOS in series, outer gate on vcas |
 | ctrl | `rtl/ctrl.sv` | binary-to-thermometer decoder and test-mode sequencer |
 
