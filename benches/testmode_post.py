@@ -10,6 +10,9 @@ import numpy as np
 from bowdac_measure import MeasureError, testmode, waveform
 
 FORCE_AMPS = 1e-3
+
+# The tester's source delivers less than FORCE_AMPS once force is within 20 mV of its 1 V compliance
+FORCE_FULL_VOLTS = 0.98
 FINGERS = [8 * 10, 8 * 15, 8 * 19, 7 * 36]
 
 # readings just before each test_clk edge, with the state each must show
@@ -43,6 +46,10 @@ def main():
         sense = sample(table, "v(sense)", when)
         print(f"testmode: seg {seen} sense {1e3 * sense:.2f} mV", file=sys.stderr)
         if expected:
+            force = sample(table, "v(force)", when)
+            if force > FORCE_FULL_VOLTS:
+                raise MeasureError(f"force sits at {force:.3f} V in segment {seen}, at the source's compliance, "
+                                   f"so less than {1e3 * FORCE_AMPS:g} mA flows")
             conductances.append(testmode.conductance(FORCE_AMPS, sense))
     for segment, value in enumerate(conductances, start=1):
         print(f"segment{segment}_ms = {1e3 * value:.6g}")

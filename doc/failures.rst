@@ -277,6 +277,68 @@ the schematic. ``scripts/merge_fingers.py`` merges each cell's parallel fingers
 into one device with the summed width, finger count and diffusion, and keeps
 every extracted capacitor. With KLU a code run now takes about 42 s.
 
+Test-mode force path at the slow corners
+----------------------------------------
+
+The test-mode reading at the slow corners was about 3 % off its design ratio
+in every mismatch sample, while the drawn array alone (``segments``) read
+within 0.7 %. The crossed-corner run at ss with bcs passives showed why:
+``force`` sat at 0.987 V, inside the last 20 mV of the tester's 1 V
+compliance, so the source delivered about 0.68 mA instead of 1 mA, a little
+more in the wider segments. The inner force gate, an hv NMOS 60 um wide with
+about 0.2 V of overdrive from ``tg_en`` at ss, saturated below 1 mA. It is now
+240 um wide, and ``signoff sim signoff/bowdac.toml testmode --corner ss_cold
+--samples 0`` reads 0.47 % (3.45 % before). The post script now refuses a
+reading with ``force`` above 0.98 V.
+
+Crossed corners
+---------------
+
+Each block's shortest testbench ran once outside CI (``make crossed``) at three
+crossings of the specification's ranges: ff at 85 C with vdd 1.08 V and vpa
+0.72 V (ff_hot_low), ss MOS with bcs passives at 27 C, vdd 1.08 V and vpa
+0.72 V (ss_bcs), and ff MOS with wcs passives at 27 C, vdd 1.32 V and vpa
+0.88 V (ff_wcs). The codes testbench ran on the extracted array, and the
+test-mode run still had the 60 um force gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - codes: output and drain efficiency, code 31
+     - 8.41 dBm, 29.1 %
+     - 7.34 dBm, 29.4 %
+     - 11.94 dBm, 38.0 %
+   * - codes: linearity and phase spread
+     - 3.04 %, 6.1 deg
+     - 6.86 %, 9.9 deg
+     - 3.93 %, 7.7 deg
+   * - codes: switch-gate duty cycle, driver power
+     - 47.5 %, 9.7 mW
+     - 48.3 %, 8.8 mW
+     - 48.6 %, 14.7 mW
+   * - receiver: phase margin, start-up
+     - 71.7 deg, 88 ns
+     - 81.4 deg, 93 ns
+     - 67.7 deg, 88 ns
+   * - segments: ratio error
+     - 0.40 %
+     - 0.53 %
+     - 0.25 %
+   * - testmode: ratio error
+     - 0.19 %
+     - 3.11 %
+     - 0.25 %
+
+Every block works at the three crossings. The rows missed there are the ones
+already missed at the locked slow corners (peak power, drain efficiency and
+linearity, for the same reason), and they stand in ``signoff/pending`` under
+``crossed-corners``. The test-mode error at ss_bcs was the force-path fault
+above.
+
 Attempts at the corner rows
 ---------------------------
 

@@ -28,7 +28,7 @@ def write_table(path, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def write_testmode(path, senses, states, vdd=1.2):
+def write_testmode(path, senses, states, vdd=1.2, force_drop=0.1):
     # one flat reading in each 20 ns slot
     t = np.linspace(0, 120e-9, 2401)
     slot = np.minimum((t // 20e-9).astype(int), 5)
@@ -37,14 +37,14 @@ def write_testmode(path, senses, states, vdd=1.2):
     for bit in range(3):
         columns[f"v(seg{bit})"] = vdd * ((state >> bit) & 1)
     sense = np.array(senses)[slot]
-    columns["v(force)"] = sense + 0.1
+    columns["v(force)"] = sense + force_drop
     columns["v(sense)"] = sense
     columns["v(drain)"] = sense
     write_table(path, columns)
 
 
-def run_testmode(tmp_path, monkeypatch, capsys, senses, states=(0, 1, 2, 3, 4, 0)):
-    write_testmode(tmp_path / "testmode.txt", senses, states)
+def run_testmode(tmp_path, monkeypatch, capsys, senses, states=(0, 1, 2, 3, 4, 0), force_drop=0.1):
+    write_testmode(tmp_path / "testmode.txt", senses, states, force_drop=force_drop)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     load("testmode_post").main()
@@ -91,6 +91,13 @@ def test_testmode_refuses_high_sense(tmp_path, monkeypatch, capsys):
     senses[2] = 0.5
     with pytest.raises(MeasureError):
         run_testmode(tmp_path, monkeypatch, capsys, senses)
+
+
+def test_testmode_refuses_force_at_compliance(tmp_path, monkeypatch, capsys):
+    print("testmode post: a force path that needs 0.97 V, so the source delivers under 1 mA, must fail")
+    module = load("testmode_post")
+    with pytest.raises(MeasureError, match="compliance"):
+        run_testmode(tmp_path, monkeypatch, capsys, exact_senses(module.FINGERS, 0.5e-3), force_drop=0.97)
 
 
 def test_testmode_missing_file(tmp_path, monkeypatch):

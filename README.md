@@ -26,7 +26,17 @@ the kit's standard cells by the build.
 ```
 
 `bowdac_core` (`cells/bowdac_core.sp`) holds every analog block. `bowdac`
-(`cells/bowdac.sp`) is the core with `ctrl`.
+(`cells/bowdac.sp`) is the core with `ctrl`. The final inverters of the array
+run from their own net `vdrv`, which the core ties to `vdd`. Holding the
+switch strength over the corners by regulating `vdrv` was tried with an ideal
+supply and did not pay (see `doc/failures.rst`), so no regulator is built.
+
+The array is drawn by `scripts/array_layout.tcl` from the kit's Magic device
+generators. Its 31 cells sit in two rows on either side of a 10 um TopMetal1
+drain bus, with the cells of the four segments interleaved so that each
+segment's centroid lies at the middle of the bus. Every testbench simulates
+the extracted array, with each cell's parallel fingers merged into one device
+by `scripts/merge_fingers.py` and every extracted capacitance kept.
 
 | Block | File | Contents |
 |---|---|---|
@@ -122,8 +132,9 @@ The ACPR and model-agreement rows wait for the real-number model.
 ## Building and testing
 
 Bowdac needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Yosys (with
-`read_slang`), Icarus Verilog, Python 3 with numpy, scipy and pytest, and the
-sign-off command `signoff`. `signoff` is the project's sign-off: only a last
+`read_slang`), Icarus Verilog, Magic, Python 3 with numpy, scipy and pytest, a
+Python with the klayout module (`PYTHON_EXE`), and the sign-off command
+`signoff`. `signoff` is the project's sign-off: only a last
 line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`.
 
@@ -131,6 +142,9 @@ failing item stands in `signoff/pending`.
 |---|---|
 | `make` | builds `ctrl` and runs the code sweep at the typical corner, printing its figures |
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws the array into `build/array/array.gds` |
+| `make losses CORNER=tt` | prints where the drain supply's power goes at code 31, outside CI |
+| `make crossed` | runs each block's shortest testbench at the crossed corners, outside CI |
 
 `make test` is the test command of CI (`.ci/run`). One code run takes about 50 s of CPU (`code_cpu_s`, printed by the codes testbench). The whole of CI took 1442 s on 8 cores, in the CI run whose figures are given above.
 
