@@ -127,7 +127,9 @@ narrowed by the segment's factor squared and the first inverter by the
 factor, so the NAND's rise pairs with the inverter's fall and the errors
 cancel. No delay capacitor is left. The ck driver and the first inverter's
 NMOS set the centre. The duty cycle is a row of the project's own
-(``gate_duty``, 47 to 53 %).
+(``gate_duty``, 47 to 53 %). The final inverters' edges were not made faster,
+because the extracted array already draws 11.7 mW of driver power at tt
+against the 12 mW limit.
 
 Holding the duty cycle costs output power at the slow corners, where a long
 on time had made up for the weak switch. In scratch runs at code 31, ss_hot
