@@ -60,9 +60,15 @@ def probe(cell, net):
 def stress_header(folder):
     """Fast process at 85 C with the highest supplies, which no locked corner holds."""
     models = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
+
+    # keep signoff's simulator options, KLU among them, which the extracted array needs
+    options = [line for line in Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
+               if line.lower().startswith(".option")]
+    if not options:
+        raise SystemExit(f"codes: no .option line in {os.environ['SIGNOFF_HEADER']}")
     lines = [f".lib {models / 'cornerMOSlv.lib'} mos_ff", f".lib {models / 'cornerMOShv.lib'} mos_ff",
              f".lib {models / 'cornerRES.lib'} res_bcs", f".lib {models / 'cornerCAP.lib'} cap_bcs",
-             ".temp 85", f".param vdd={STRESS['vdd']} vpa={STRESS['vpa']} vcas={STRESS['vcas']}"]
+             *options, ".temp 85", f".param vdd={STRESS['vdd']} vpa={STRESS['vpa']} vcas={STRESS['vcas']}"]
     path = folder / "stress_header.spice"
     path.write_text("\n".join(lines) + "\n")
     return path

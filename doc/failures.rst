@@ -279,6 +279,11 @@ the schematic. ``scripts/merge_fingers.py`` merges each cell's parallel fingers
 into one device with the summed width, finger count and diffusion, and keeps
 every extracted capacitor. With KLU a code run now takes about 42 s.
 
+The stress run writes its own corner header, which first left out signoff's
+simulator options. In CI its first code run on the extracted array had not
+finished after 20 minutes. The header now copies signoff's ``.option`` lines,
+and the run takes about 2 minutes.
+
 Test-mode force path at the slow corners
 ----------------------------------------
 
@@ -288,10 +293,14 @@ within 0.7 %. The crossed-corner run at ss with bcs passives showed why:
 ``force`` sat at 0.987 V, inside the last 20 mV of the tester's 1 V
 compliance, so the source delivered about 0.68 mA instead of 1 mA, a little
 more in the wider segments. The inner force gate, an hv NMOS 60 um wide with
-about 0.2 V of overdrive from ``tg_en`` at ss, saturated below 1 mA. It is now
-240 um wide, and ``signoff sim signoff/bowdac.toml testmode --corner ss_cold
---samples 0`` reads 0.47 % (3.45 % before). The post script now refuses a
-reading with ``force`` above 0.98 V.
+about 0.1 V of overdrive from ``tg_en`` at ss_hot, saturated below 1 mA.
+Widening it to 240 um was not enough: the CI run of ``signoff run
+signoff/bowdac.toml`` still found ``force`` at 0.981 V at ss_hot. The inner
+gate is now an lv NMOS (20 um, L = 0.13 um). Its drain ``fmid`` sits under the
+outer hv gate on ``vcas`` like the array's middle nodes, so it stays under
+about 1.2 V in RF mode. A scratch copy of that ss_hot test-mode run then held
+``force`` at 0.28 to 0.31 V. The post script now refuses a reading with
+``force`` above 0.98 V.
 
 Crossed corners
 ---------------

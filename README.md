@@ -46,7 +46,7 @@ by `scripts/merge_fingers.py` and every extracted capacitance kept.
 | array | `cells/array.sp`, drawn by `scripts/array_layout.tcl` | 31 cells of 10, 15, 19 and 37 unit fingers (segments 1 to 4): final inverter on `vdrv`, 1.2 um lv switch finger, 3 um hv cascode finger, 130 ohm rppd ballast finger |
 | vcasdec | `cells/vcasdec.sp` | vcas decoupling, 15 pF of cap_cmim and an hv MOS capacitor |
 | shunt | `cells/shunt.sp` | 0.46 pF cap_cmim from drain to ground |
-| testgate | `cells/testgate.sp` | force and sense gates, each two hv NMOS in series, outer gate on vcas |
+| testgate | `cells/testgate.sp` | force and sense gates, each two NMOS in series, the outer one hv with its gate on vcas; the inner force gate is lv |
 | ctrl | `rtl/ctrl.sv` | binary-to-thermometer decoder and test-mode sequencer |
 
 ## Ports
