@@ -66,8 +66,9 @@ schematic or the extracted array.
      - serious
      - ``seg[2:0]`` reads 0 for none. The testbench forces 1 mA only while
        ``seg`` is not 0, with 1 V of compliance. The post script checks
-       ``seg`` in all five states and refuses a reading with ``seg`` at 0 or
-       ``sense`` above 0.2 V.
+       ``seg`` in all five states and refuses a reading with ``seg`` at 0,
+       ``sense`` above 0.2 V, or ``force`` above 0.98 V, where the source no
+       longer delivers 1 mA.
      - ``testmode.ratio_error_pct``, 12 samples at every corner
    * - 7
      - Drain stress was not measured, and a test gate held at 0 V took the

@@ -297,8 +297,8 @@ about 0.1 V of overdrive from ``tg_en`` at ss_hot, saturated below 1 mA.
 Widening it to 240 um was not enough: the CI run of ``signoff run
 signoff/bowdac.toml`` still found ``force`` at 0.981 V at ss_hot. The inner
 gate is now an lv NMOS (20 um, L = 0.13 um). Its drain ``fmid`` sits under the
-outer hv gate on ``vcas`` like the array's middle nodes, so it stays under
-about 1.2 V in RF mode. A scratch copy of that ss_hot test-mode run then held
+outer hv gate on ``vcas`` like the array's middle nodes, whose peak the stress
+run holds at 1.11 V. ``fmid`` itself is not probed. A scratch copy of that ss_hot test-mode run then held
 ``force`` at 0.28 to 0.31 V. The post script now refuses a reading with
 ``force`` above 0.98 V.
 

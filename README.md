@@ -90,44 +90,50 @@ arm of 2.61 nH and 4.14 pF, and 1.93 pF across the 50 ohm port, each at Q = 20.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the
-CI run of `signoff run signoff/bowdac.toml`. These rows hold at the typical
-corner alone:
+Every figure below comes from the CI run of `signoff run
+signoff/bowdac.toml` on the commit that drew the inner force gate as an lv
+device, which took 1124 s on 8 cores. The array is simulated from its extracted
+layout and every other block from its schematic. signoff labels these rows
+"on the schematic", because not every block is drawn. These rows hold at the
+typical corner alone:
 
 | Figure | Limit | tt |
 |---|---|---|
-| Driver and clock power, code 31 | at most 12 mW | 11.5 mW |
+| Driver and clock power, code 31 | at most 12 mW | 11.69 mW |
 | Code-step settling through the decoder | at most 8 RF cycles | 4 cycles |
-| Drain peak through the code steps | at most 3.3 V (own row) | 1.93 V |
+| Drain peak through the code steps | at most 3.3 V (own row) | 1.92 V |
 
 The other rows hold at every corner. The test-mode figure is the worst of 12
 mismatch samples.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Peak output, code 31 | at least 9.5 dBm | 10.35 | 7.87 | 9.04 | 12.35 |
-| Drain efficiency, code 31 | at least 30 % | 32.9 | 26.4 | 31.8 | 38.2 |
-| Drain efficiency, code 16 (stretch) | at least 20 % | 16.1 | 11.3 | 14.4 | 21.7 |
-| Amplitude deviation, % of full scale | at most 4 | 2.86 | 9.38 | 6.72 | 5.62 |
-| Phase spread, degrees | at most 12 | 3.4 | 5.5 | 6.0 | 9.1 |
-| Smallest step over its ideal size | at least 0.5 | 0.88 | 0.78 | 0.82 | 0.70 |
-| Segment conductance error, % | at most 5 | 0.42 | 3.18 | 3.57 | 0.29 |
+| Peak output, code 31, dBm | at least 9.5 | 10.33 | 6.70 | 7.88 | 12.53 |
+| Drain efficiency, code 31, % | at least 30 | 35.5 | 26.5 | 32.1 | 41.6 |
+| Drain efficiency, code 16 (stretch), % | at least 20 | 18.1 | 11.6 | 14.7 | 25.2 |
+| Amplitude deviation, % of full scale | at most 4 | 3.27 | 8.19 | 6.11 | 7.77 |
+| Phase spread, degrees | at most 12 | 5.0 | 8.9 | 10.7 | 10.5 |
+| Smallest step over its ideal size | at least 0.5 | 0.85 | 0.70 | 0.75 | 0.65 |
+| Switch-gate duty cycle, % | 47 to 53 (own row) | 48.7 | 47.8 | 48.4 | 48.6 |
+| Segment conductance error, % | at most 5 | 0.69 | 1.01 | 0.76 | 0.50 |
 | Receiver phase margin, degrees | at least 45 | 70.2 | 75.7 | 83.1 | 67.6 |
-| Receiver start-up, ns | at most 1000 | 88 | 94 | 95 | 88 |
-| Drain peak, V | at most 3.3 (own row) | 1.79 | 1.37 | 1.53 | 2.25 |
-| lv switch drain peak, V | at most 1.32 (own row) | 1.09 | 1.02 | 1.03 | 1.16 |
-| vcas ripple, mV | at most 100 (own row) | 39 | 32 | 33 | 47 |
-| Drain supply current, code 0, rfclk absent, nA | at most 100000 (own row) | 15 | 17 | 0.02 | 3.4 |
+| Receiver start-up, ns | at most 1000 | 88 | 93 | 93 | 88 |
+| Drain peak, V | at most 3.3 (own row) | 1.75 | 1.25 | 1.39 | 2.21 |
+| lv switch drain peak, V | at most 1.32 (own row) | 1.03 | 0.94 | 0.93 | 1.14 |
+| vcas ripple, mV | at most 100 (own row) | 39 | 31 | 33 | 49 |
+| Drain supply current, code 0, rfclk absent, nA | at most 100000 (own row) | 15 | 18 | 0.01 | 3.3 |
 
 The stress run at ff, 85 C, vdd 1.32 V and vpa 0.88 V gives an lv switch
-drain peak of 1.16 V and a drain peak of 2.05 V. The test-mode error at the
-slow corners is nearly the same in every sample (2.8 to 3.6 %), so it is
-systematic rather than mismatch. The wider segments read a little lower
-conductance a finger there. Its cause has not been isolated yet.
+drain peak of 1.11 V and a drain peak of 1.99 V. The drawn array alone
+(`signoff run signoff/array.toml`, same CI run) has zero DRC errors, matches
+its schematic, and reads its segment conductances within 0.93 % of the design
+ratio over 12 mismatch samples at each corner.
 
-The rows that are not met at every corner stand in `signoff/pending` with
-their figures, and the attempts at them are recorded in `doc/failures.rst`.
-The ACPR and model-agreement rows wait for the real-number model.
+Peak power and drain efficiency are missed at the slow corners, and linearity
+at ss_hot, ss_cold and ff_cold. These rows stand in `signoff/pending` with
+their figures, and their three recorded attempts and what limits them are in
+`doc/failures.rst`. The ACPR and model-agreement rows wait for the
+real-number model.
 
 ## Building and testing
 
@@ -146,7 +152,7 @@ failing item stands in `signoff/pending`.
 | `make losses CORNER=tt` | prints where the drain supply's power goes at code 31, outside CI |
 | `make crossed` | runs each block's shortest testbench at the crossed corners, outside CI |
 
-`make test` is the test command of CI (`.ci/run`). One code run takes about 50 s of CPU (`code_cpu_s`, printed by the codes testbench). The whole of CI took 1442 s on 8 cores, in the CI run whose figures are given above.
+`make test` is the test command of CI (`.ci/run`). One code run takes about 45 s of CPU (`code_cpu_s`, printed by the codes testbench). The whole of CI took 1124 s on 8 cores, in the CI run whose figures are given above.
 
 ## Documents
 
