@@ -473,6 +473,9 @@ def main():
     spiceinit(folder)
     cells, design = netlist(folder)
     top, cell_vectors = save_list(design)
+
+    # name the netlist as signoff does, because the codes testbench picks its probe names from it
+    os.environ["SIGNOFF_NETLIST"] = str(cells)
     deck = build_deck({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells)}, top, cell_vectors)
 
     # simulate and split
