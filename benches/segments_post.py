@@ -10,7 +10,7 @@ import numpy as np
 from bowdac_measure import MeasureError, testmode, waveform
 
 FORCE_AMPS = 1e-3
-FINGERS = [8 * 10, 8 * 15, 8 * 19, 7 * 36]
+FINGERS = testmode.segment_fingers(Path(__file__).resolve().parent.parent / "cells" / "array.sp")
 
 
 def main():

@@ -13,7 +13,7 @@ FORCE_AMPS = 1e-3
 
 # The tester's source delivers less than FORCE_AMPS once force is within 20 mV of its 1 V compliance
 FORCE_FULL_VOLTS = 0.98
-FINGERS = [8 * 10, 8 * 15, 8 * 19, 7 * 36]
+FINGERS = testmode.segment_fingers(Path(__file__).resolve().parent.parent / "cells" / "array.sp")
 
 # readings just before each test_clk edge, with the state each must show
 READINGS = [(19e-9, 0), (39e-9, 1), (59e-9, 2), (79e-9, 3), (99e-9, 4), (119e-9, 0)]

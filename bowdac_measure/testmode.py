@@ -1,5 +1,8 @@
 """Segment conductance in test mode."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from bowdac_measure import MeasureError
@@ -44,3 +47,34 @@ def conductance(force_amps, sense_volts, max_sense_volts=0.2):
             "so no segment was conducting"
         )
     return force_amps / sense_volts
+
+
+SEGMENT_CELLS = [8, 8, 8, 7]
+
+
+def segment_fingers(array_path):
+    """Fingers of each segment, from the cell instances of the array schematic."""
+    try:
+        text = Path(array_path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {array_path}: {error.strerror or error}") from None
+    counts = {}
+    for line in text.splitlines():
+        if not re.match(r"xcell\d+\s", line):
+            continue
+        match = re.fullmatch(r"xcell(\d+)\s.*\spacell\s+n=(\d+)\s*", line)
+        if not match:
+            raise MeasureError(f"cannot read the cell line {line!r} in {array_path}")
+        counts[int(match.group(1))] = int(match.group(2))
+    if sorted(counts) != list(range(sum(SEGMENT_CELLS))):
+        raise MeasureError(f"{array_path} holds cells {sorted(counts)}, expected 0 to {sum(SEGMENT_CELLS) - 1}")
+
+    # every cell of a segment has the same fingers
+    fingers, first = [], 0
+    for cells in SEGMENT_CELLS:
+        sizes = {counts[cell] for cell in range(first, first + cells)}
+        if len(sizes) != 1:
+            raise MeasureError(f"cells {first} to {first + cells - 1} differ in fingers: {sorted(sizes)}")
+        fingers.append(cells * sizes.pop())
+        first += cells
+    return fingers
