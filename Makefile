@@ -30,6 +30,19 @@ test: build
 clean:
 	rm -rf build
 
+# full 32-code ramp at typical on the extracted array, outside CI
+ramp: build
+	rm -rf build/ramp
+	signoff sim scripts/ramp.toml ramp --corner tt --out build/ramp > build/ramp.log 2>&1 || { tail -20 build/ramp.log; exit 1; }
+	grep "^ramp tt:" build/ramp.log
+	cp build/ramp/spec/ramp/tt/ramp_table.csv doc/ramp_tt.csv
+
+# datasheet plots from the CI run's folders and the ramp
+RUN ?= build/signoff/bowdac
+.PHONY: plots
+plots:
+	$(PYTHON) scripts/plots.py $(RUN) build/array/array.gds doc/plots
+
 # loss breakdown at code 31, outside CI
 CORNER ?= tt
 .PHONY: losses

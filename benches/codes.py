@@ -3,14 +3,14 @@
 
 import functools
 import os
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from bowdac_measure import MeasureError, linearity, rf, waveform
+from bowdac_measure import MeasureError, acpr, linearity, model, rf, testmode, waveform
 
 F0 = 2.4e9
 CODES = [31, 0, 4, 8, 12, 16, 20, 24, 28]
@@ -21,6 +21,14 @@ R_OUT = 50.0
 STRESS = {"vdd": 1.32, "vpa": 0.88, "vcas": 1.8}
 STRESS_CODES = [31, 24]
 CPU_SECONDS = {}
+
+# full ramp, outside CI, eight ngspice runs at a time
+RAMP_CODES = list(range(32))
+RAMP_WORKERS = 8
+
+# ACPR stimulus
+OFDM_SEED = 1
+CODE_RATE = 600e6
 
 # cells whose inner nodes are probed, one per segment
 PROBED = [0, 8, 16, 30]
@@ -123,14 +131,17 @@ def deck(code, env):
 def simulate(code, env, folder):
     path = folder / f"code{code}.sp"
     path.write_text(deck(code, env))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU_SECONDS[code] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    (folder / f"code{code}.log").write_text(result.stdout + result.stderr)
-    text = result.stdout + result.stderr
-    if result.returncode != 0 or "Timestep too small" in text or "simulation(s) aborted" in text:
-        raise SystemExit(f"codes: ngspice failed at code {code}; see {folder / f'code{code}.log'}")
+    log_path = folder / f"code{code}.log"
+
+    # reap ngspice here, so that its own CPU time is known when runs go in parallel
+    with open(log_path, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[code] = usage.ru_utime + usage.ru_stime
+    text = log_path.read_text()
+    if process.returncode != 0 or "Timestep too small" in text or "simulation(s) aborted" in text:
+        raise SystemExit(f"codes: ngspice failed at code {code}; see {log_path}")
     return waveform.read_table(folder / f"code{code}.txt")
 
 
@@ -194,6 +205,101 @@ def stress(env, folder):
     print(f"cascode_vds_peak_v = {max(item['cascode_vds'] for item in results):.6g}")
 
 
+def cell_fingers():
+    totals = testmode.segment_fingers(ROOT / "cells/array.sp")
+    return [total // cells for total, cells in zip(totals, model.SEGMENT_CELLS)]
+
+
+def write_table(path, results, modelled, title):
+    """Amplitude, phase and supply power by code, the model beside the transistors."""
+    lines = [f"# {title}", "code,amplitude_v,phase_deg,model_amplitude_v,model_phase_deg,supply_mw"]
+    for code in sorted(results):
+        phasor = results[code]["phasor"]
+        lines.append(f"{code},{abs(phasor):.6g},{np.degrees(np.angle(phasor)):.4f},{abs(modelled[code]):.6g},"
+                     f"{np.degrees(np.angle(modelled[code])):.4f},{1e3 * results[code]['supply_w']:.5g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def model_figures(results, folder, corner):
+    """Fit the model to the sweep, compare it with the transistors and run the ACPR signal through it."""
+    codes = sorted(code for code in results if code in CODES)
+    phasors = [results[code]["phasor"] for code in codes]
+    params = model.fit(codes, phasors, cell_fingers())
+    params_path = folder / "bowdac_model.params"
+    model.write_params(params_path, params)
+    log(f"codes: model fitted with {model.FREE_PARAMETERS} parameters to {len(codes)} codes, written to {params_path}")
+
+    # compare at every simulated code
+    simulated = sorted(results)
+    at_codes = model.run(params_path, simulated, folder, "model_codes")
+    agreement = model.agreement_pct_fs(simulated, at_codes, [results[code]["phasor"] for code in simulated])
+    table = dict(zip(simulated, at_codes))
+    ramp = dict(zip(RAMP_CODES, model.run(params_path, RAMP_CODES, folder, "model_ramp")))
+    write_table(folder / "codes_table.csv", results, table,
+                f"codes testbench at {corner}: transistors (array extracted) and the fitted model")
+    model_lines = ["# model output by code at " + corner, "code,amplitude_v,phase_deg"]
+    model_lines += [f"{code},{abs(value):.6g},{np.degrees(np.angle(value)):.4f}" for code, value in ramp.items()]
+    (folder / "model_table.csv").write_text("\n".join(model_lines) + "\n")
+
+    # quantise the OFDM signal to codes and run it through the model, phase ideal
+    signal, papr_db = acpr.ofdm_signal(OFDM_SEED)
+    stream, phase = acpr.quantise(signal)
+    log(f"codes: ACPR signal of {len(stream)} samples at {CODE_RATE / 1e6:.0f} MS/s, PAPR {papr_db:.2f} dB")
+    envelope = model.run(params_path, stream, folder, "model_acpr") * np.exp(1j * phase)
+    frequencies, density = acpr.spectrum(envelope, CODE_RATE)
+    keep = np.abs(frequencies) <= 60e6
+    spectrum_lines = ["# ACPR spectrum of the model at " + corner, "frequency_hz,psd_db"]
+    spectrum_lines += [f"{f:.6g},{10 * np.log10(max(p, 1e-300)):.4f}" for f, p in zip(frequencies[keep], density[keep])]
+    (folder / "acpr_spectrum.csv").write_text("\n".join(spectrum_lines) + "\n")
+    return {"agreement_pct_fs": agreement, "acpr_dbc": acpr.acpr_dbc(envelope, CODE_RATE)}
+
+
+def sweep(codes, env, folder, vdd, vpa, workers=1):
+    def one(code):
+        log(f"codes: simulating code {code}")
+        table = simulate(code, env, folder)
+        item = measure(table, vdd, vpa)
+        if code == 31:
+            item["duties"] = gate_duty(table)
+        log(f"codes: code {code:2d} took {CPU_SECONDS[code]:.1f} s of CPU")
+        log(f"codes: code {code:2d} amplitude {abs(item['phasor']):.4f} V phase {np.degrees(np.angle(item['phasor'])):7.2f} deg "
+            f"supply {1e3 * item['supply_w']:.2f} mW drain peak {item['drain_peak']:.2f} V")
+        return code, item
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(pool.map(one, codes))
+    full_scale = abs(results[31]["phasor"])
+    if full_scale <= 0:
+        raise SystemExit("codes: no output at code 31")
+    for code, item in results.items():
+        if item["drift"] > SETTLE_PCT_FS / 100 * full_scale:
+            raise SystemExit(f"codes: code {code} has not settled, its last two windows differ by "
+                             f"{100 * item['drift'] / full_scale:.2f} % of full scale")
+    return results
+
+
+def ramp(env, folder, vdd, vpa):
+    """Every code at one corner, the model fitted to the CI codes alone."""
+    results = sweep(RAMP_CODES, env, folder, vdd, vpa, RAMP_WORKERS)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    try:
+        figures = model_figures(results, folder, corner)
+        amplitudes = [abs(results[code]["phasor"]) for code in RAMP_CODES]
+        figures = {
+            "agreement_pct_fs": figures["agreement_pct_fs"],
+            "inl_pct_fs": linearity.inl_pct_fs(RAMP_CODES, amplitudes),
+            "min_step_ratio": linearity.min_step_ratio(RAMP_CODES, amplitudes),
+            "pm_spread_deg": linearity.phase_spread_deg(RAMP_CODES, [np.angle(results[code]["phasor"]) for code in RAMP_CODES]),
+        }
+    except MeasureError as error:
+        raise SystemExit(f"codes: {error}")
+    (folder / "ramp_table.csv").write_text((folder / "codes_table.csv").read_text()
+                                           .replace("codes testbench at", "full ramp of the codes testbench (make ramp) at", 1)
+                                           .replace("the fitted model", "the model fitted to codes 0, 4 to 28 and 31", 1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -202,26 +308,15 @@ def main():
         return
     vdd = float(env["SIGNOFF_VDD"])
     vpa = float(env["SIGNOFF_VPA"])
-    results = {}
-    for code in CODES:
-        log(f"codes: simulating code {code}")
-        table = simulate(code, env, folder)
-        results[code] = measure(table, vdd, vpa)
-        if code == 31:
-            duties = gate_duty(table)
-            log("codes: switch-gate duty cycle by segment " + ", ".join(f"{value:.1f} %" for value in duties))
-        item = results[code]
-        log(f"codes: code {code:2d} took {CPU_SECONDS[code]:.1f} s of CPU")
-        log(f"codes: code {code:2d} amplitude {abs(item['phasor']):.4f} V phase {np.degrees(np.angle(item['phasor'])):7.2f} deg "
-            f"supply {1e3 * item['supply_w']:.2f} mW drain peak {item['drain_peak']:.2f} V")
-
+    if sys.argv[1:] == ["--ramp"]:
+        ramp(env, folder, vdd, vpa)
+        return
+    if sys.argv[1:]:
+        raise SystemExit(f"codes: unknown arguments {sys.argv[1:]}")
+    results = sweep(CODES, env, folder, vdd, vpa)
+    duties = results[31]["duties"]
+    log("codes: switch-gate duty cycle by segment " + ", ".join(f"{value:.1f} %" for value in duties))
     full_scale = abs(results[31]["phasor"])
-    if full_scale <= 0:
-        raise SystemExit("codes: no output at code 31")
-    for code, item in results.items():
-        if item["drift"] > SETTLE_PCT_FS / 100 * full_scale:
-            raise SystemExit(f"codes: code {code} has not settled, its last two windows differ by "
-                             f"{100 * item['drift'] / full_scale:.2f} % of full scale")
 
     codes = sorted(results)
     amplitudes = [abs(results[code]["phasor"]) for code in codes]
@@ -244,6 +339,7 @@ def main():
             "duty_pct": rf.farthest_from(duties, 50.0),
             "code_cpu_s": max(CPU_SECONDS.values()),
         }
+        figures.update(model_figures(results, folder, os.environ.get("SIGNOFF_CORNER", "unnamed corner")))
     except MeasureError as error:
         raise SystemExit(f"codes: {error}")
     for name, value in figures.items():

@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
+R_OUT = 50.0
+ROOT = Path(__file__).resolve().parent.parent
+
+# layout view, run under the Python that carries the klayout module
+LAYOUT_SCRIPT = """
+import sys
+import klayout.lay as lay
+view = lay.LayoutView()
+view.load_layout(sys.argv[1], True)
+view.load_layer_props(sys.argv[2])
+view.max_hier()
+view.zoom_fit()
+view.save_image(sys.argv[3], 1600, 560)
+"""
+
+
+def log(message):
+    print(f"plots: {message}", file=sys.stderr, flush=True)
+
+
+def read_csv(path):
+    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    names = lines[0].split(",")
+    rows = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def unwrap_deg(values):
+    return np.degrees(np.unwrap(np.radians(values)))
+
+
+def stamp(figure, source):
+    figure.text(0.01, 0.005, f"Made by scripts/plots.py from {source}", fontsize=6, color="grey")
+
+
+def amplitude_phase(run, ramp, folder):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
+    for corner in CORNERS:
+        table = read_csv(run / "spec/codes" / corner / "codes_table.csv")
+        modelled = read_csv(run / "spec/codes" / corner / "model_table.csv")
+        full = table["amplitude_v"][table["code"] == 31][0]
+        colour = COLOURS[corner]
+        top.plot(table["code"], table["amplitude_v"] / full, "o", color=colour, label=f"{corner} transistors")
+        top.plot(modelled["code"], modelled["amplitude_v"] / full, "-", color=colour, lw=1, label=f"{corner} model")
+
+        # phase relative to code 31, codes 4 and up
+        shown = table["code"] >= 4
+        reference = table["phase_deg"][table["code"] == 31][0]
+        bottom.plot(table["code"][shown], unwrap_deg(table["phase_deg"][shown] - reference), "o", color=colour)
+        shown = modelled["code"] >= 1
+        bottom.plot(modelled["code"][shown], unwrap_deg(modelled["phase_deg"][shown] - reference), "-", color=colour, lw=1)
+    if ramp is not None:
+        table = read_csv(ramp)
+        full = table["amplitude_v"][table["code"] == 31][0]
+        top.plot(table["code"], table["amplitude_v"] / full, "x", color="grey", label="tt full ramp")
+    top.plot([0, 31], [0, 1], ":", color="grey", lw=0.8)
+    top.set_ylabel("Amplitude / full scale")
+    top.legend(fontsize=6, ncol=2)
+    top.grid(alpha=0.3)
+    bottom.set_ylabel("Phase from code 31 (deg)")
+    bottom.set_xlabel("Code")
+    bottom.grid(alpha=0.3)
+    stamp(figure, f"{run} (codes testbench, array extracted; lines are the fitted model)")
+    figure.tight_layout()
+    figure.savefig(folder / "amplitude_phase.png", dpi=110)
+
+
+def efficiency(run, folder):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        table = read_csv(run / "spec/codes" / corner / "codes_table.csv")
+        shown = table["code"] > 0
+        pout_mw = 1e3 * table["amplitude_v"][shown] ** 2 / (2 * R_OUT)
+        axes.plot(table["code"][shown], 100 * pout_mw / table["supply_mw"][shown], "o-", color=COLOURS[corner], label=corner)
+    axes.set_xlabel("Code")
+    axes.set_ylabel("Drain efficiency (%)")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    stamp(figure, f"{run} (codes testbench, array extracted)")
+    figure.tight_layout()
+    figure.savefig(folder / "efficiency.png", dpi=110)
+
+
+def spectrum(run, folder):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        table = read_csv(run / "spec/codes" / corner / "acpr_spectrum.csv")
+        peak = np.max(table["psd_db"])
+        axes.plot(table["frequency_hz"] / 1e6, table["psd_db"] - peak, color=COLOURS[corner], lw=0.8, label=corner)
+    for centre in (-20, 0, 20):
+        axes.axvspan(centre - 8, centre + 8, color="grey", alpha=0.08)
+    axes.set_xlim(-60, 60)
+    axes.set_ylim(-90, 5)
+    axes.set_xlabel("Offset from carrier (MHz)")
+    axes.set_ylabel("PSD (dB from peak)")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    stamp(figure, f"{run} (real-number model fitted at each corner)")
+    figure.tight_layout()
+    figure.savefig(folder / "acpr_spectrum.png", dpi=110)
+
+
+def layout(gds, folder):
+    python = os.environ.get("PYTHON_EXE", "python3")
+    properties = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    raw = folder / "array_layout_raw.png"
+    subprocess.run([python, "-c", LAYOUT_SCRIPT, str(gds), str(properties), str(raw)], check=True)
+
+    # add the source line under the view
+    picture = plt.imread(raw)
+    figure, axes = plt.subplots(figsize=(7.0, 2.7))
+    axes.imshow(picture)
+    axes.set_axis_off()
+    stamp(figure, f"{gds} (drawn by scripts/array_layout.tcl)")
+    figure.tight_layout()
+    figure.savefig(folder / "array_layout.png", dpi=120)
+    raw.unlink()
+
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit("usage: plots.py RUN_FOLDER ARRAY_GDS OUTPUT_FOLDER")
+    run, gds, folder = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+    folder.mkdir(parents=True, exist_ok=True)
+    ramp = ROOT / "doc/ramp_tt.csv"
+    ramp = ramp if ramp.is_file() else None
+
+    log("amplitude and phase")
+    amplitude_phase(run, ramp, folder)
+    log("drain efficiency")
+    efficiency(run, folder)
+    log("ACPR spectrum")
+    spectrum(run, folder)
+    log(f"layout of {gds}")
+    layout(gds, folder)
+
+
+if __name__ == "__main__":
+    main()
