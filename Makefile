@@ -39,9 +39,10 @@ ramp: build
 
 # datasheet plots from the CI run's folders and the ramp
 RUN ?= build/signoff/bowdac
+RUN_NAME ?=
 .PHONY: plots
 plots:
-	$(PYTHON) scripts/plots.py $(RUN) build/array/array.gds doc/plots
+	$(PYTHON) scripts/plots.py $(RUN) build/array/array.gds doc/plots "$(RUN_NAME)"
 
 # loss breakdown at code 31, outside CI
 CORNER ?= tt

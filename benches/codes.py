@@ -22,7 +22,8 @@ STRESS = {"vdd": 1.32, "vpa": 0.88, "vcas": 1.8}
 STRESS_CODES = [31, 24]
 CPU_SECONDS = {}
 
-# full ramp, outside CI, eight ngspice runs at a time
+# ngspice runs at a time: two in CI, where four corners share eight cores, and eight for the full ramp
+SWEEP_WORKERS = 2
 RAMP_CODES = list(range(32))
 RAMP_WORKERS = 8
 
@@ -313,7 +314,7 @@ def main():
         return
     if sys.argv[1:]:
         raise SystemExit(f"codes: unknown arguments {sys.argv[1:]}")
-    results = sweep(CODES, env, folder, vdd, vpa)
+    results = sweep(CODES, env, folder, vdd, vpa, SWEEP_WORKERS)
     duties = results[31]["duties"]
     log("codes: switch-gate duty cycle by segment " + ", ".join(f"{value:.1f} %" for value in duties))
     full_scale = abs(results[31]["phasor"])

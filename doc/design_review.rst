@@ -69,7 +69,8 @@ schematic or the extracted array.
        ``seg`` in all five states and refuses a reading with ``seg`` at 0,
        ``sense`` above 0.2 V, or ``force`` above 0.98 V, where the source no
        longer delivers 1 mA.
-     - ``testmode.ratio_error_pct``, 12 samples at every corner
+     - ``testmode.ratio_error_pct``, 12 samples at every corner; the logic
+       testbench checks the five states, the wrap and the reset state
    * - 7
      - Drain stress was not measured, and a test gate held at 0 V took the
        whole drain peak.
@@ -113,8 +114,10 @@ schematic or the extracted array.
        21 mS of loss through the 65 % ballast. The ballast was cut, the shunt
        capacitor reduced to 0.6 pF and L_D raised to 1.2 nH. Widths and delays
        are fitted on transistor sweeps, which include this admittance. The
-       real-number model still has to carry it (pending: ``model``).
-     - ``codes.inl_pct_fs`` and ``codes.pm_spread_deg`` at every corner
+       real-number model carries it as the off admittance of each cell,
+       proportional to the cell's fingers.
+     - ``codes.inl_pct_fs`` and ``codes.pm_spread_deg`` at every corner;
+       ``codes.agreement_pct_fs``
    * - 12
      - At ff and 85 C the lv switch drain may exceed 1.32 V, and no corner
        covers that die.

@@ -485,6 +485,52 @@ nodes and hard turn-on. More lv width would break the 12 mW driver power row
 at tt, a wider cascode loses more in capacitance than it saves, and a smaller
 L_D for zero-voltage turn-on loses efficiency with this switch.
 
+Model with one conductance a segment
+------------------------------------
+
+The first model fit gave every segment its own conductance and phase, a
+complex off-cell admittance and a load susceptance: 12 parameters against the
+16 numbers of a corner's table (amplitude and phase at the eight codes that
+have an output). It matched the extracted array within 0.05 to 0.35 % of full
+scale, but with so few spare numbers the agreement figure could hardly fail.
+The fit now ties every cell's on conductance and off admittance to its
+fingers, read from the array schematic, which leaves 9 parameters. It matches
+within 0.41 to 0.67 % of full scale at the four corners (fit to the CI run of
+the previous revision's codes tables, array extracted).
+
+The model's own equation shows how much of a wiring fault the fit can absorb.
+With two single cells of segments 1 and 4 crossed, the refitted model still
+came within 2.1 to 2.8 % at tt, under the 3 % limit. With the enables of two
+whole segments crossed, it missed by 3.7 to 6.4 %. The planted fault therefore
+crosses segments 1 and 2 at the array's instance in the core. On transistors
+it moved the agreement to 5.11 % at tt, 5.75 % at ss_hot and 5.08 % at ff_cold
+(``signoff sim signoff/bowdac.toml codes`` on a patched copy, array
+extracted).
+
+OFDM record built symbol by symbol
+----------------------------------
+
+The ACPR signal was first clipped and filtered one OFDM symbol at a time. The
+steps between the joined symbols alone then held the ACPR near -30 dBc with an
+ideal model. The record is now filtered as a whole, and the 5-bit quantisation
+alone gives -48 dBc.
+
+Power grid of the ctrl flow
+---------------------------
+
+At 30 % core utilisation the stock flow stopped in the power grid with
+PDN-0185, because the core of ``ctrl`` was too narrow for the grid's
+TopMetal1 straps. The flow runs at 20 % utilisation.
+
+CI time with the model fault
+----------------------------
+
+The planted model fault reruns the codes testbench at all four corners, each
+running its nine codes one after another. The faults then took 704 s, and
+the whole of CI 1793 s on 8 cores, at the 30-minute aim (CI run of commit
+889e735). The codes testbench now runs two ngspice simulations at a time,
+each on one thread.
+
 Losses at code 31
 -----------------
 

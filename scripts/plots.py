@@ -16,6 +16,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
 R_OUT = 50.0
 ROOT = Path(__file__).resolve().parent.parent
+RUN_NAME = None
 
 # layout view, run under the Python that carries the klayout module
 LAYOUT_SCRIPT = """
@@ -46,7 +47,21 @@ def unwrap_deg(values):
 
 
 def stamp(figure, source):
+    # name the run folder from the project's build tree, wherever the clone is
+    source = source[source.find("build/"):] if "build/" in source else source
+    if RUN_NAME:
+        source = f"{source}, {RUN_NAME}"
     figure.text(0.01, 0.005, f"Made by scripts/plots.py from {source}", fontsize=6, color="grey")
+
+
+def finish(figure, axes, xlabel, ylabel, source, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    stamp(figure, source)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
 
 
 def amplitude_phase(run, ramp, folder):
@@ -88,13 +103,8 @@ def efficiency(run, folder):
         shown = table["code"] > 0
         pout_mw = 1e3 * table["amplitude_v"][shown] ** 2 / (2 * R_OUT)
         axes.plot(table["code"][shown], 100 * pout_mw / table["supply_mw"][shown], "o-", color=COLOURS[corner], label=corner)
-    axes.set_xlabel("Code")
-    axes.set_ylabel("Drain efficiency (%)")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    stamp(figure, f"{run} (codes testbench, array extracted)")
-    figure.tight_layout()
-    figure.savefig(folder / "efficiency.png", dpi=110)
+    finish(figure, axes, "Code", "Drain efficiency (%)", f"{run} (codes testbench, array extracted)",
+           folder / "efficiency.png")
 
 
 def spectrum(run, folder):
@@ -107,13 +117,8 @@ def spectrum(run, folder):
         axes.axvspan(centre - 8, centre + 8, color="grey", alpha=0.08)
     axes.set_xlim(-60, 60)
     axes.set_ylim(-90, 5)
-    axes.set_xlabel("Offset from carrier (MHz)")
-    axes.set_ylabel("PSD (dB from peak)")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    stamp(figure, f"{run} (real-number model fitted at each corner)")
-    figure.tight_layout()
-    figure.savefig(folder / "acpr_spectrum.png", dpi=110)
+    finish(figure, axes, "Offset from carrier (MHz)", "PSD (dB from peak)",
+           f"{run} (real-number model fitted at each corner)", folder / "acpr_spectrum.png")
 
 
 def layout(gds, folder):
@@ -134,9 +139,11 @@ def layout(gds, folder):
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: plots.py RUN_FOLDER ARRAY_GDS OUTPUT_FOLDER")
+    if len(sys.argv) not in (4, 5):
+        sys.exit("usage: plots.py RUN_FOLDER ARRAY_GDS OUTPUT_FOLDER [RUN_NAME]")
     run, gds, folder = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+    global RUN_NAME
+    RUN_NAME = sys.argv[4] if len(sys.argv) == 5 else None
     folder.mkdir(parents=True, exist_ok=True)
     ramp = ROOT / "doc/ramp_tt.csv"
     ramp = ramp if ramp.is_file() else None

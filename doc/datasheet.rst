@@ -1,0 +1,536 @@
+Bowdac datasheet
+================
+
+Bowdac is a 5-bit digitally controlled class-E power-amplifier branch for a
+2.4 GHz polar transmitter on IHP SG13G2. You feed it the 2.4 GHz carrier,
+with the phase of the signal already on it, and a 5-bit amplitude code at up
+to 600 MS/s. A bank of 31 switch cells then drives an off-chip load network
+into 50 ohm, and the fundamental at the output follows the code on a straight
+line without trim or predistortion. Peak output is about 10.3 dBm at the
+typical corner.
+
+Design
+------
+
+.. code-block:: text
+
+    rfclk (50 ohm) -> clkrx -> clktree ----------> drivers x31 -> array (31 cells) --> drain -> off-chip load -> 50 ohm
+                      self-biased  hold gate         AND + taper   final inverter,       |
+                      inverter       ^                  ^          lv switch, hv cascode, +-- shunt (cap_cmim)
+                                     |                  | en[30:0] rppd ballast           +-- testgate -> force, sense
+    code[4:0] -------------------> ctrl (decoder, sequencer)
+    test_en, test_clk, test_rst_n ->  hold, tg_en, seg[2:0]                                   vcas -> vcasdec
+
+The code turns on a thermometer-coded set of the 31 cells, in segments of 8,
+8, 8 and 7 cells. Each cell is an lv switch under an hv cascode on ``vcas``,
+with an rppd ballast to the drain bus and its own final inverter. The cells of
+segments 1 to 4 have 10, 15, 19 and 36 unit fingers. The steps between the
+segments follow the class-E on-resistance equations, so that the falling
+ratio of load to switch conductance at high codes is offset by larger cells
+(segmented nonlinear sizing, after M. Hashemi et al., "A Highly Linear
+Wideband Polar Class-E CMOS Digital Doherty Power Amplifier", IEEE Trans.
+MTT, 2019, Section V-A). Each segment's driver also sets its clock offset,
+which keeps the output phase within a few degrees over the codes.
+
+The clock is received from 50 ohm by a self-biased inverter, gated by
+``hold`` and fanned out to a NAND2 and a two-inverter taper per cell. The
+switch gate is high for 48 to 49 % of the period at every corner.
+
+The array is drawn in Magic from the kit's device generators, with the cells
+of the four segments interleaved along a 10 um TopMetal1 drain bus. Every
+figure marked "extracted" below comes from the extracted array with every
+other block as its schematic.
+
+.. image:: plots/array_layout.png
+   :width: 100 %
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - rfclk
+     - input
+     - 2.4 GHz carrier, 0 dBm from a 50 ohm source, AC-coupled on chip
+   * - code[4:0]
+     - input
+     - amplitude code, binary, vdd levels
+   * - test_en
+     - input
+     - test mode when high
+   * - test_clk
+     - input
+     - tester clock of the segment sequencer
+   * - test_rst_n
+     - input
+     - active-low reset of the sequencer
+   * - seg[2:0]
+     - output
+     - segment that conducts in test mode, 0 when none does
+   * - drain
+     - inout
+     - switch-bank output to the off-chip load network and its dc feed
+   * - force, sense
+     - inout
+     - test pins, connected to ``drain`` through the test gates
+   * - vdd
+     - supply
+     - driver, clock and logic supply
+   * - vcas
+     - bias
+     - cascode and test-gate bias
+   * - vss
+     - ground
+     - one ground for logic, drivers and the switch sources
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Drain supply vpa, through the dc-feed inductor
+     - 0.72
+     - 0.8
+     - 0.88
+     - V
+   * - vcas
+     -
+     - 1.8
+     -
+     - V
+   * - vcas source impedance
+     -
+     -
+     - 5 ohm and 1 nH
+     -
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - rfclk frequency
+     -
+     - 2.4
+     -
+     - GHz
+   * - rfclk level into 50 ohm
+     -
+     - 0
+     -
+     - dBm
+   * - Code rate
+     -
+     -
+     - 600
+     - MS/s
+   * - test_clk
+     -
+     -
+     - 50
+     - MHz
+
+The load network is off chip: a dc-feed inductor L_D of 1.2 nH from ``vpa``
+to ``drain``, then a series arm of 2.61 nH and 4.14 pF and 1.93 pF across the
+50 ohm port, each element at Q = 20. The drain sees about 16 ohm at 2.4 GHz.
+The shunt capacitance of the class-E network is on chip (0.46 pF of
+cap_cmim with the array's own drain capacitance).
+
+Usage rules
+-----------
+
+- Keep ``code`` at 0, or hold test mode in reset, whenever ``rfclk`` is
+  absent. Otherwise the receiver rests at its trip point and the enabled
+  cells conduct DC from ``vpa`` through L_D.
+- Change ``code`` once a code period. The code-to-``en`` path of the
+  control logic closes within 1.0 ns at the slow corner, which leaves the
+  rest of a 600 MS/s period to the drivers. The output settles within 4 RF
+  cycles of a code step.
+- Feed ``vcas`` through no more than 5 ohm and 1 nH. The cascodes exchange
+  tens of mA with ``vcas`` every RF cycle, and about 100 pF of on-chip
+  decoupling carries it.
+
+Test mode
+~~~~~~~~~
+
+Test mode reads each segment's conductance without an RF clock, so that you
+can screen the array on a tester. Leave ``vpa`` open and raise ``test_en``.
+``hold`` then forces the clock high, the decoder is bypassed, and no cell
+conducts until the first rising edge of ``test_clk``. Each rising edge selects
+the next segment (1, 2, 3, 4, then none). While ``seg`` is not 0, force 1 mA
+into ``force`` with at most 1 V of compliance and read ``sense``. The
+segment's conductance is 1 mA over the sensed voltage, and the four
+conductances stand in the ratio of the segments' fingers (80, 120, 152 and
+252). ``test_rst_n`` low, or any change of ``test_en``, returns the sequencer
+to none at once.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the CI run of commit 889e735 (``signoff run
+signoff/bowdac.toml``, 1793 s on 8 cores), unless it names ``make ramp``. Min
+and max are taken over the four corners of the table below, and typ is the
+tt corner. The source column says what was simulated. "Extracted" means the
+whole core with the extracted array and every other block as its schematic,
+and "model" the real-number model fitted at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 14
+
+   * - Corner
+     - Process
+     - vdd, vpa, temperature, passives
+   * - tt
+     - tt
+     - 1.2 V, 0.8 V, 27 C, typical
+   * - ss_hot
+     - ss
+     - 1.08 V, 0.72 V, 85 C, wcs
+   * - ss_cold
+     - ss
+     - 1.08 V, 0.72 V, -40 C, wcs
+   * - ff_cold
+     - ff
+     - 1.32 V, 0.88 V, -40 C, bcs
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 8 8 8 8 12 14
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Output power
+     - code 31, 50 ohm
+     - 6.70
+     - 10.33
+     - 12.53
+     - dBm
+     - at least 9.5
+     - extracted
+   * - Drain efficiency
+     - code 31
+     - 26.5
+     - 35.5
+     - 41.6
+     - %
+     - at least 30
+     - extracted
+   * - Drain efficiency
+     - code 16
+     - 11.6
+     - 18.1
+     - 25.2
+     - %
+     - at least 20 (stretch)
+     - extracted
+   * - Amplitude deviation from the line through zero and full scale
+     - codes 0, 4, 8 to 28, 31
+     - 3.27
+     - 3.27
+     - 8.19
+     - % of full scale
+     - at most 4
+     - extracted
+   * - Amplitude deviation, every code
+     - tt, ``make ramp``
+     -
+     - 3.27
+     -
+     - % of full scale
+     -
+     - extracted
+   * - Output phase spread
+     - codes 4 to 31
+     - 5.0
+     - 5.0
+     - 10.7
+     - degrees
+     - at most 12
+     - extracted
+   * - Smallest code step over its ideal size
+     - codes 0, 4, 8 to 28, 31
+     - 0.65
+     - 0.85
+     - 0.85
+     -
+     - at least 0.5
+     - extracted
+   * - Smallest code step over its ideal size, every code
+     - tt, ``make ramp``
+     -
+     - 0.78
+     -
+     -
+     -
+     - extracted
+   * - Driver and clock power
+     - code 31
+     -
+     - 11.69
+     -
+     - mW
+     - at most 12
+     - extracted
+   * - Switch-gate duty cycle
+     - code 31
+     - 47.8
+     - 48.7
+     - 48.7
+     - %
+     - 47 to 53
+     - extracted
+   * - Settling after a code step
+     - through ``ctrl``
+     -
+     - 4
+     -
+     - RF cycles
+     - at most 8
+     - extracted
+   * - Test-mode segment conductance against its design ratio
+     - worst of 12 mismatch samples
+     - 0.50
+     - 0.69
+     - 1.01
+     - %
+     - at most 5
+     - extracted
+   * - Receiver phase margin
+     -
+     - 67.6
+     - 70.2
+     - 83.1
+     - degrees
+     - at least 45
+     - extracted
+   * - Receiver start-up
+     - supply ramp to full swing
+     - 87.5
+     - 87.5
+     - 93.3
+     - ns
+     - at most 1000
+     - extracted
+   * - Drain peak
+     - every code
+     - 1.25
+     - 1.75
+     - 2.21
+     - V
+     - at most 3.3
+     - extracted
+   * - lv switch drain peak
+     - every code
+     - 0.93
+     - 1.03
+     - 1.14
+     - V
+     - at most 1.32
+     - extracted
+   * - vcas ripple
+     - peak to peak
+     - 31
+     - 39
+     - 49
+     - mV
+     - at most 100
+     - extracted
+   * - Drain supply current
+     - code 0, rfclk absent
+     - 0.01
+     - 15
+     - 18
+     - nA
+     - at most 100000
+     - extracted
+   * - ACPR
+     - 16 MHz OFDM-like, 8.1 dB PAPR
+     - -37.0
+     - -37.0
+     - -31.6
+     - dBc
+     - at most -25
+     - model
+   * - Model against transistors
+     - fundamental amplitude, every simulated code
+     - 0.41
+     - 0.41
+     - 0.67
+     - % of full scale
+     - at most 3
+     - model and extracted
+   * - Model against transistors, every code
+     - tt, ``make ramp``
+     -
+     - 0.45
+     -
+     - % of full scale
+     -
+     - model and extracted
+
+Note that the output power and drain efficiency at code 31 miss their limits
+at ss_hot (6.70 dBm, 26.5 %) and ss_cold (7.88 dBm), and the amplitude
+deviation misses at ss_hot (8.19 %), ss_cold (6.11 %) and ff_cold (7.77 %).
+The switch's strength moves with process and temperature, and one fixed set
+of segment widths cannot keep the curve straight at both ends of the range.
+A fast, hot die at vdd 1.32 V and vpa 0.88 V keeps the lv switch drain at
+1.11 V and the drain at 1.99 V.
+
+Real-number model
+-----------------
+
+``rtl/bowdac_model.sv`` is a SystemVerilog model of the whole branch with
+real-valued outputs. It takes ``en[30:0]`` and ``hold`` and returns the
+complex output at the 50 ohm port (``out_re``, ``out_im``, in volts of
+amplitude) from the Norton equation of the cells:
+
+.. math::
+
+   v_{out} = V_0 e^{j\varphi_0}
+   \frac{\sum_{on} g_k e^{j\theta_k}}
+        {\sum_{on} g_k + \sum_{off} y_k + G_L + jB_L}
+
+Each cell of segment k has the on conductance g_k, the drive phase theta_k
+and the off admittance y_k, the channel and middle-node admittance that a
+disabled cell leaves on the drain. With ``hold`` high the output is 0 and
+``g_test`` returns the summed conductance of the enabled cells. The model
+reads its parameters from a file (``bowdac_model.params``, one ``name value``
+a line) and refuses a file with a name missing, repeated or unknown.
+
+The codes testbench fits the parameters at each corner to its own sweep of
+codes 0, 4, 8 to 28 and 31 on the extracted array, writes the file, and runs
+the model in Icarus over the same codes. The fit has 9 free parameters
+against 16 numbers in the table (amplitude and phase at the eight codes that
+have an output). They are V_0, phi_0, one on conductance per finger, the
+drive phases of segments 2 to 4 against segment 1, one off admittance per
+finger (two numbers), and B_L. Every cell's g_k and y_k scale with its
+fingers, and G_L is fixed at 1/16 S. The parameters are a fit, not measured
+device values, and they differ strongly between corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Agreement (% of full scale)
+     - ACPR (dBc)
+     - Largest phase difference (degrees)
+   * - tt
+     - 0.41
+     - -37.0
+     - 2.3
+   * - ss_hot
+     - 0.66
+     - -31.6
+     - 0.9
+   * - ss_cold
+     - 0.59
+     - -32.2
+     - 3.1
+   * - ff_cold
+     - 0.67
+     - -35.5
+     - 1.8
+
+Agreement and ACPR are the codes testbench's figures in the CI run above. The
+phase differences were read from the same run's tables (``codes_table.csv``
+in each corner's folder) and are not a figure of the testbench. The full ramp
+at tt (``make ramp``, table in ``doc/ramp_tt.csv``) compares the model,
+fitted to the nine CI codes alone, with all 32 codes of the extracted array,
+and agrees within 0.45 % of full scale.
+
+The ACPR run quantises a 16 MHz OFDM-like signal with 8.1 dB PAPR (QPSK on
+50 subcarriers at 312.5 kHz, clipped and filtered, seed 1) to codes at
+600 MS/s, with the peak at code 31 and the phase taken as ideal. The codes go
+through ``ctrl`` and the model in Icarus, with the AM and PM tables
+uncorrected, and the worse adjacent channel (16 MHz wide at 20 MHz offset)
+is given. The quantisation alone limits the ACPR to about -48 dBc.
+
+Control logic
+-------------
+
+``ctrl`` is synthesisable SystemVerilog, mapped onto the kit's standard cells.
+Its timing closes through the kit's stock OpenROAD flow at the slow and fast
+Liberty corners with a 5 % on-chip-variation derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - Logic testbench failures
+     - 0
+     - 0
+   * - Checks made
+     - 289
+     - at least 100
+   * - Unknown outputs after reset (RTL and gate-level netlist)
+     - 0
+     - 0
+   * - Routing violations
+     - 0
+     - 0
+   * - Worst setup slack, slow corner
+     - 0.036 ns
+     - at least 0
+   * - Worst hold slack, fast corner
+     - 0.079 ns
+     - at least 0
+   * - Derate
+     - 5 %
+     - at least 5 %
+
+The constraints clock ``test_clk`` at 50 MHz and give the code-to-``en``
+path 1.0 ns of the 1.667 ns code period, with the rest left to the drivers.
+The worst setup path runs from ``code[4]`` to ``en[12]``. The logic testbench
+drives every code, steps the sequencer through its five states and checks
+``en``, ``seg``, ``hold``, ``tg_en`` and the model's output and test-mode
+conductance, together with the wrap and the clears on ``test_rst_n`` and
+``test_en``.
+
+Plots
+-----
+
+Amplitude and phase against code at the four corners, the extracted array
+(markers) beside the model fitted at each corner (lines), and the full ramp at
+tt:
+
+.. image:: plots/amplitude_phase.png
+
+Drain efficiency against code:
+
+.. image:: plots/efficiency.png
+
+Spectrum of the 16 MHz OFDM-like signal through the model at each corner,
+with the main and adjacent channels shaded:
+
+.. image:: plots/acpr_spectrum.png
+
+Every plot is drawn by ``scripts/plots.py`` (``make plots``) from the
+folders of the CI run named in the tables above and from the ramp table, and
+each says so in its footer.

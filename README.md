@@ -43,11 +43,12 @@ by `scripts/merge_fingers.py` and every extracted capacitance kept.
 | clkrx | `cells/clkrx.sp` | cap_cmim coupling, self-biased lv inverter with rppd feedback, second inverter |
 | clktree | `cells/clktree.sp` | hold gate (ck = clk or hold) and the buffer into the 31 AND inputs |
 | drivers | `cells/drivers.sp` | per cell a NAND2 and two inverters, scaled with the cell; the NAND2 and first inverter, narrowed together, set the segment's clock offset |
-| array | `cells/array.sp`, drawn by `scripts/array_layout.tcl` | 31 cells of 10, 15, 19 and 37 unit fingers (segments 1 to 4): final inverter on `vdrv`, 1.2 um lv switch finger, 3 um hv cascode finger, 130 ohm rppd ballast finger |
+| array | `cells/array.sp`, drawn by `scripts/array_layout.tcl` | 31 cells of 10, 15, 19 and 36 unit fingers (segments 1 to 4): final inverter on `vdrv`, 1.2 um lv switch finger, 3 um hv cascode finger, 130 ohm rppd ballast finger |
 | vcasdec | `cells/vcasdec.sp` | vcas decoupling, 15 pF of cap_cmim and an hv MOS capacitor |
 | shunt | `cells/shunt.sp` | 0.46 pF cap_cmim from drain to ground |
 | testgate | `cells/testgate.sp` | force and sense gates, each two NMOS in series, the outer one hv with its gate on vcas; the inner force gate is lv |
 | ctrl | `rtl/ctrl.sv` | binary-to-thermometer decoder and test-mode sequencer |
+| model | `rtl/bowdac_model.sv` | real-number model of the whole branch, the Norton equation of the enabled and disabled cells |
 
 ## Ports
 
@@ -90,12 +91,13 @@ arm of 2.61 nH and 4.14 pF, and 1.93 pF across the 50 ohm port, each at Q = 20.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run
-signoff/bowdac.toml` on the commit that drew the inner force gate as an lv
-device, which took 1124 s on 8 cores. The array is simulated from its extracted
-layout and every other block from its schematic. signoff labels these rows
-"on the schematic", because not every block is drawn. These rows hold at the
-typical corner alone:
+Every figure below comes from the CI run of commit 889e735 (`signoff run
+signoff/bowdac.toml`), which took 1793 s on 8 cores in all. The array is
+simulated from its extracted layout and every other block from its
+schematic. signoff labels these rows "on the schematic", because not every
+block is drawn. ACPR and the model agreement come from the real-number model
+(`rtl/bowdac_model.sv`), which the codes testbench fits to its own sweep at
+each corner. These rows hold at the typical corner alone:
 
 | Figure | Limit | tt |
 |---|---|---|
@@ -114,6 +116,8 @@ mismatch samples.
 | Amplitude deviation, % of full scale | at most 4 | 3.27 | 8.19 | 6.11 | 7.77 |
 | Phase spread, degrees | at most 12 | 5.0 | 8.9 | 10.7 | 10.5 |
 | Smallest step over its ideal size | at least 0.5 | 0.85 | 0.70 | 0.75 | 0.65 |
+| ACPR, model, dBc | at most -25 (stretch -30) | -37.0 | -31.6 | -32.2 | -35.5 |
+| Model against transistors, % of full scale | at most 3 | 0.41 | 0.66 | 0.59 | 0.67 |
 | Switch-gate duty cycle, % | 47 to 53 (own row) | 48.7 | 47.8 | 48.4 | 48.6 |
 | Segment conductance error, % | at most 5 | 0.69 | 1.01 | 0.76 | 0.50 |
 | Receiver phase margin, degrees | at least 45 | 70.2 | 75.7 | 83.1 | 67.6 |
@@ -123,24 +127,41 @@ mismatch samples.
 | vcas ripple, mV | at most 100 (own row) | 39 | 31 | 33 | 49 |
 | Drain supply current, code 0, rfclk absent, nA | at most 100000 (own row) | 15 | 18 | 0.01 | 3.3 |
 
+The logic and its flow run once, with no corner:
+
+| Figure | Limit | Result |
+|---|---|---|
+| Logic testbench failures | 0 | 0 of 289 checks |
+| Unknown outputs after reset, RTL and gate-level netlist | 0 | 0 |
+| Routing violations, stock OpenROAD flow | 0 | 0 |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.036 ns |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.079 ns |
+
 The stress run at ff, 85 C, vdd 1.32 V and vpa 0.88 V gives an lv switch
 drain peak of 1.11 V and a drain peak of 1.99 V. The drawn array alone
 (`signoff run signoff/array.toml`, same CI run) has zero DRC errors, matches
-its schematic, and reads its segment conductances within 0.93 % of the design
-ratio over 12 mismatch samples at each corner.
+its schematic, and reads its segment conductances within 0.92 % of the design
+ratio over 12 mismatch samples at each corner. The three planted faults of
+`signoff/bowdac.toml` and the one of `signoff/array.toml` were each caught.
+
+The full 32-code ramp at tt (`make ramp`, extracted array, table in
+`doc/ramp_tt.csv`) gives an amplitude deviation of 3.27 % of full scale, a
+smallest step of 0.78 of its ideal size and a phase spread of 5.4 degrees.
+The model, fitted to the nine CI codes alone, agrees with all 32 codes within
+0.45 % of full scale.
 
 Peak power and drain efficiency are missed at the slow corners, and linearity
 at ss_hot, ss_cold and ff_cold. These rows stand in `signoff/pending` with
 their figures, and their three recorded attempts and what limits them are in
-`doc/failures.rst`. The ACPR and model-agreement rows wait for the
-real-number model.
+`doc/failures.rst`.
 
 ## Building and testing
 
 Bowdac needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Yosys (with
-`read_slang`), Icarus Verilog, Magic, Python 3 with numpy, scipy and pytest, a
-Python with the klayout module (`PYTHON_EXE`), and the sign-off command
-`signoff`. `signoff` is the project's sign-off: only a last
+`read_slang`), Icarus Verilog, Magic, OpenROAD with the OpenROAD flow scripts
+under `FLOW_HOME`, Python 3 with numpy, scipy and pytest, a Python with the
+klayout module (`PYTHON_EXE`), and the sign-off command `signoff`. The plots
+also need matplotlib, which CI does not use. `signoff` is the project's sign-off: only a last
 line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`.
 
@@ -149,13 +170,17 @@ failing item stands in `signoff/pending`.
 | `make` | builds `ctrl` and runs the code sweep at the typical corner, printing its figures |
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | draws the array into `build/array/array.gds` |
+| `make ramp` | runs all 32 codes at tt on the extracted array, compares them with the model, and writes `doc/ramp_tt.csv`, outside CI |
+| `make plots RUN=build/signoff/bowdac` | draws the datasheet plots into `doc/plots` from a run's folders |
 | `make losses CORNER=tt` | prints where the drain supply's power goes at code 31, outside CI |
 | `make crossed` | runs each block's shortest testbench at the crossed corners, outside CI |
 
-`make test` is the test command of CI (`.ci/run`). One code run takes about 45 s of CPU (`code_cpu_s`, printed by the codes testbench). The whole of CI took 1124 s on 8 cores, in the CI run whose figures are given above.
+`make test` is the test command of CI (`.ci/run`). One code run takes about 47 s of CPU (`code_cpu_s`, printed by the codes testbench). The whole of CI took 1793 s on 8 cores, in the CI run whose figures are given above.
 
 ## Documents
 
+- `doc/datasheet.rst` is the user guide for integrating Bowdac, with the
+  electrical characteristics over the corners and the main curves.
 - `doc/design_review.rst` keeps the review of the plan, with the fix and the
   covering run for each case.
 - `doc/failures.rst` keeps each design failure, its cause and fix, and the
