@@ -183,8 +183,8 @@ to none at once.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit 889e735 (``signoff run
-signoff/bowdac.toml``, 1793 s on 8 cores), unless it names ``make ramp``. Min
+Every figure below comes from the CI run of commit 8c362bf (``signoff run
+signoff/bowdac.toml`` in ``.ci/run``), unless it names ``make ramp``. Min
 and max are taken over the four corners of the table below, and typ is the
 tt corner. The source column says what was simulated. "Extracted" means the
 whole core with the extracted array and every other block as its schematic,

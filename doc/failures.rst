@@ -529,7 +529,8 @@ The planted model fault reruns the codes testbench at all four corners, each
 running its nine codes one after another. The faults then took 704 s, and
 the whole of CI 1793 s on 8 cores, at the 30-minute aim (CI run of commit
 889e735). The codes testbench now runs two ngspice simulations at a time,
-each on one thread.
+each on one thread. The faults then took 414 s and the whole of CI 1626 s
+(CI run of commit 8c362bf), with the same figures.
 
 Losses at code 31
 -----------------

@@ -91,8 +91,9 @@ arm of 2.61 nH and 4.14 pF, and 1.93 pF across the 50 ohm port, each at Q = 20.
 
 ## Results
 
-Every figure below comes from the CI run of commit 889e735 (`signoff run
-signoff/bowdac.toml`), which took 1793 s on 8 cores in all. The array is
+Every figure below comes from the CI run of commit 8c362bf (`.ci/run` on a
+clean clone, 1626 s on 8 cores), and the CI run of 889e735 gave the same
+figures. The array is
 simulated from its extracted layout and every other block from its
 schematic. signoff labels these rows "on the schematic", because not every
 block is drawn. ACPR and the model agreement come from the real-number model
@@ -175,7 +176,7 @@ failing item stands in `signoff/pending`.
 | `make losses CORNER=tt` | prints where the drain supply's power goes at code 31, outside CI |
 | `make crossed` | runs each block's shortest testbench at the crossed corners, outside CI |
 
-`make test` is the test command of CI (`.ci/run`). One code run takes about 47 s of CPU (`code_cpu_s`, printed by the codes testbench). The whole of CI took 1793 s on 8 cores, in the CI run whose figures are given above.
+`make test` is the test command of CI (`.ci/run`). One code run takes about 47 s of CPU (`code_cpu_s`, printed by the codes testbench). The whole of CI took 1626 s on 8 cores, in the CI run whose figures are given above.
 
 ## Documents
 
