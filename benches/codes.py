@@ -206,11 +206,6 @@ def stress(env, folder):
     print(f"cascode_vds_peak_v = {max(item['cascode_vds'] for item in results):.6g}")
 
 
-def cell_fingers():
-    totals = testmode.segment_fingers(ROOT / "cells/array.sp")
-    return [total // cells for total, cells in zip(totals, model.SEGMENT_CELLS)]
-
-
 def write_table(path, results, modelled, title):
     """Amplitude, phase and supply power by code, the model beside the transistors."""
     lines = [f"# {title}", "code,amplitude_v,phase_deg,model_amplitude_v,model_phase_deg,supply_mw"]
@@ -225,7 +220,7 @@ def model_figures(results, folder, corner):
     """Fit the model to the sweep, compare it with the transistors and run the ACPR signal through it."""
     codes = sorted(code for code in results if code in CODES)
     phasors = [results[code]["phasor"] for code in codes]
-    params = model.fit(codes, phasors, cell_fingers())
+    params = model.fit(codes, phasors, testmode.cell_fingers(ROOT / "cells/array.sp"))
     params_path = folder / "bowdac_model.params"
     model.write_params(params_path, params)
     log(f"codes: model fitted with {model.FREE_PARAMETERS} parameters to {len(codes)} codes, written to {params_path}")

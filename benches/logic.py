@@ -50,12 +50,8 @@ def log(message):
 
 
 def design_params():
-    totals = testmode.segment_fingers(ARRAY)
     params = {"v0": V0, "phase0": PHASE0, "load_g": 1.0 / model.LOAD_OHMS, "load_b": LOAD_B}
-    for segment, (total, cells, theta) in enumerate(zip(totals, model.SEGMENT_CELLS, THETAS), start=1):
-        if total % cells:
-            raise MeasureError(f"segment {segment} has {total} fingers, not a multiple of its {cells} cells")
-        fingers = total // cells
+    for segment, (fingers, theta) in enumerate(zip(testmode.cell_fingers(ARRAY), THETAS), start=1):
         params[f"g{segment}"] = fingers * FINGER_G
         params[f"theta{segment}"] = theta
         params[f"off_g{segment}"] = fingers * OFF_G

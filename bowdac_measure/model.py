@@ -10,8 +10,8 @@ from scipy.optimize import least_squares
 
 from bowdac_measure import MeasureError
 from bowdac_measure import _checks
+from bowdac_measure.testmode import SEGMENT_CELLS
 
-SEGMENT_CELLS = (8, 8, 8, 7)
 CELLS = sum(SEGMENT_CELLS)
 LOAD_OHMS = 16.0
 ROOT = Path(__file__).resolve().parent.parent

@@ -49,11 +49,16 @@ def conductance(force_amps, sense_volts, max_sense_volts=0.2):
     return force_amps / sense_volts
 
 
-SEGMENT_CELLS = [8, 8, 8, 7]
+SEGMENT_CELLS = (8, 8, 8, 7)
 
 
 def segment_fingers(array_path):
     """Fingers of each segment, from the cell instances of the array schematic."""
+    return [cells * fingers for cells, fingers in zip(SEGMENT_CELLS, cell_fingers(array_path))]
+
+
+def cell_fingers(array_path):
+    """Fingers of one cell of each segment, from the cell instances of the array schematic."""
     try:
         text = Path(array_path).read_text()
     except OSError as error:
@@ -75,6 +80,6 @@ def segment_fingers(array_path):
         sizes = {counts[cell] for cell in range(first, first + cells)}
         if len(sizes) != 1:
             raise MeasureError(f"cells {first} to {first + cells - 1} differ in fingers: {sorted(sizes)}")
-        fingers.append(cells * sizes.pop())
+        fingers.append(sizes.pop())
         first += cells
     return fingers

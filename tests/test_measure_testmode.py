@@ -93,6 +93,7 @@ def test_segment_fingers_known_counts(tmp_path, counts):
     path = tmp_path / "array.sp"
     path.write_text(array_text(counts))
     assert testmode.segment_fingers(path) == [8 * counts[0], 8 * counts[1], 8 * counts[2], 7 * counts[3]]
+    assert testmode.cell_fingers(path) == counts
 
 
 def test_segment_fingers_refuses_bad_arrays(tmp_path):
