@@ -50,19 +50,30 @@ CORNER ?= tt
 losses:
 	env PYTHONPATH=. $(PYTHON) scripts/losses.py $(CORNER)
 
-# drawn switch array
+# drawn leaf blocks, each from its own Magic script, the drivers placed against the array's dr pins
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := array clkrx drivers
 
-.PHONY: layout
-layout: build/array/array.gds
-build: layout build/extracted/array_merged.spice
-
-build/array/array.gds: scripts/array_layout.tcl
+define draw
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/array_layout.tcl </dev/null >build/layout/magic.log 2>&1
-	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
-	grep '^array:' build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$(1).log 2>&1
+	test -s $@ || { tail -20 build/layout/$(1).log; exit 1; }
+	grep '^$(1):' build/layout/$(1).log
+endef
+
+.PHONY: layout
+layout: $(foreach block,$(LAYOUTS),build/$(block)/$(block).gds)
+build: layout $(foreach block,$(LAYOUTS),build/extracted/$(block)_merged.spice)
+
+build/array/array.gds: scripts/array_layout.tcl
+	$(call draw,array)
+
+build/clkrx/clkrx.gds: scripts/clkrx_layout.tcl
+	$(call draw,clkrx)
+
+build/drivers/drivers.gds: scripts/drivers_layout.tcl build/array/array.gds
+	$(call draw,drivers)
 
 # each block's shortest testbench at the crossed corners, outside CI
 CROSSED := ff_hot_low ss_bcs ff_wcs
@@ -76,8 +87,18 @@ crossed: build
 	    --samples 0 > build/crossed-segments-$$corner.log 2>&1 & done; wait
 	grep -h "^row\|: .*=" build/crossed-*.log
 
-# extracted array with each cell's parallel fingers merged, so that a code run takes seconds, not minutes
-build/extracted/array_merged.spice: build/array/array.gds scripts/merge_fingers.py cells/array.sp
+# extracted leaves with each device's parallel fingers merged, so that a code run takes seconds, not minutes
+define extract
 	rm -f $@
-	signoff extract signoff/array.toml array -D merged=
-	$(PYTHON) scripts/merge_fingers.py build/extracted/array.spice $@
+	signoff extract signoff/$(1).toml $(1) -D merged=
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$(1).spice $@
+endef
+
+build/extracted/array_merged.spice: build/array/array.gds scripts/merge_fingers.py signoff/array.toml cells/array.sp cells/vcasdec.sp cells/shunt.sp cells/testgate.sp
+	$(call extract,array)
+
+build/extracted/clkrx_merged.spice: build/clkrx/clkrx.gds scripts/merge_fingers.py signoff/clkrx.toml cells/clkrx.sp
+	$(call extract,clkrx)
+
+build/extracted/drivers_merged.spice: build/drivers/drivers.gds scripts/merge_fingers.py signoff/drivers.toml cells/drivers.sp cells/clktree.sp
+	$(call extract,drivers)

@@ -14,7 +14,7 @@ xcas tail vcas mid vss sg13_hv_nmos w={3u*n} l=0.45u ng={n}  $ 800 ohm a finger,
 xrb tail drain vss rppd w=1u l=0.5u b=0 m={n}  $ 130 ohm, a larger share cost efficiency and left the bow over corners
 .ends pacell
 
-.subckt array dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 dr16 dr17 dr18 dr19 dr20 dr21 dr22 dr23 dr24 dr25 dr26 dr27 dr28 dr29 dr30 drain vcas vdrv vss
+.subckt array dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 dr16 dr17 dr18 dr19 dr20 dr21 dr22 dr23 dr24 dr25 dr26 dr27 dr28 dr29 dr30 drain force sense tg_en vcas vdrv vss
 xcell0 dr0 drain vcas vdrv vss pacell n=10
 xcell1 dr1 drain vcas vdrv vss pacell n=10
 xcell2 dr2 drain vcas vdrv vss pacell n=10
@@ -46,5 +46,10 @@ xcell27 dr27 drain vcas vdrv vss pacell n=36
 xcell28 dr28 drain vcas vdrv vss pacell n=36
 xcell29 dr29 drain vcas vdrv vss pacell n=36
 xcell30 dr30 drain vcas vdrv vss pacell n=36
+
+* blocks drawn with the array on the drain and vcas nets
+xvcasdec vcas vss vcasdec
+xshunt drain vss shunt
+xtestgate drain force sense tg_en vcas vss testgate
 
 .ends array

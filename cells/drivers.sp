@@ -21,7 +21,10 @@ xp2 dr n1 vdd vdd sg13_lv_pmos w={0.21u*n} l=0.13u
 xn2 dr n1 vss vss sg13_lv_nmos w={0.105u*n} l=0.13u
 .ends drvcell
 
-.subckt drivers ck en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 dr16 dr17 dr18 dr19 dr20 dr21 dr22 dr23 dr24 dr25 dr26 dr27 dr28 dr29 dr30 vdd vss
+.subckt drivers clk hold en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 dr16 dr17 dr18 dr19 dr20 dr21 dr22 dr23 dr24 dr25 dr26 dr27 dr28 dr29 dr30 vdd vss
+* hold gate and ck driver, drawn with the drivers on the ck line
+xclktree clk hold ck vdd vss clktree
+
 xdrv0 ck en0 dr0 vdd vss drvcell n=10 slow=1
 xdrv1 ck en1 dr1 vdd vss drvcell n=10 slow=1
 xdrv2 ck en2 dr2 vdd vss drvcell n=10 slow=1

@@ -273,6 +273,7 @@ foreach row $rows {
     }
     set span [expr {max($span, $length)}]
 }
+set dr_pins {}
 foreach row $rows flip {0 1} {
     set length 0
     foreach segment $row {
@@ -286,6 +287,7 @@ foreach row $rows flip {0 1} {
         incr next($segment)
         place $cell $x $y0 [expr {$flip ? "v" : 0}]
         pin dr$index m1 [at [dict get $cell dr] $x $y0 $flip] [expr {$index + 1}]
+        lappend dr_pins [list $index {*}[at [dict get $cell dr] $x $y0 $flip] $x [dict get $cell width] $flip]
         if {$index in $probed} {
             pin xcell${index}_gate m1 [at [dict get $cell gate] $x $y0 $flip]
             pin xcell${index}_mid m2 [at [dict get $cell mid] $x $y0 $flip]
@@ -330,6 +332,17 @@ foreach {y1 y2} [list $v1 $v2 [expr {$top - $v2}] [expr {$top - $v1}]] {
 }
 rect m7 [expr {$right + 1}] $v1 [expr {$right + 1 + $strap_width}] [expr {$top - $v1}]
 pin vss m7 [list [expr {$right + 1 + $strap_width / 2}] $height] [expr {$count + 4}]
+
+# List the dr pins and the cell edges for the drivers' layout
+file mkdir build/array
+set output [open build/array/dr_pins.txt w]
+puts $output "# dr pins of the drawn array, written by scripts/array_layout.tcl"
+puts $output "# index x_um y_um cell_left_um cell_width_um upper_row"
+foreach item [lsort -integer -index 0 $dr_pins] {
+    puts $output [format "%d %.3f %.3f %.3f %.3f %d" {*}$item]
+}
+puts $output [format "# rows span %.3f um from x = %.3f, outer edges at y = 0 and %.3f um" $span [expr {-$span / 2}] [expr {2 * $height}]]
+close $output
 
 # Write the GDS and add EXTBlock over the rppd bodies, which Magic leaves out
 puts "array: writing build/array/array.gds"
