@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test sweep ramp clean
+.PHONY: all build test sweep ramp power clean
 
 all: build sweep
 
@@ -21,9 +21,18 @@ build/ctrl/ctrl.sp: build/ctrl/ctrl_synth.v scripts/ctrl_spice.py
 sweep: build
 	signoff sim signoff/bowdac.toml codes --corner tt
 
+# Run the configurations side by side, because bowdac's takes most of the time, then print each log in turn.
 test: build
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	mkdir -p build/test
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/test/$$(basename $$config .toml).log; done; \
+	exit $$status
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
@@ -36,6 +45,13 @@ ramp: build
 	signoff sim scripts/ramp.toml ramp --corner tt --out build/ramp > build/ramp.log 2>&1 || { tail -20 build/ramp.log; exit 1; }
 	grep "^ramp tt:" build/ramp.log
 	cp build/ramp/spec/ramp/tt/ramp_table.csv doc/ramp_tt.csv
+
+# driver and clock power by block at typical on the extracted core, outside CI
+power: build
+	rm -rf build/power
+	signoff sim scripts/power.toml power --corner tt --out build/power > build/power.log 2>&1 || { tail -20 build/power.log; exit 1; }
+	grep "_mw = " build/power/spec/power/tt/command.log
+	cp build/power/spec/power/tt/power_table.csv doc/power_tt.csv
 
 # datasheet plots from the CI run's folders and the ramp
 RUN ?= build/signoff/bowdac

@@ -27,6 +27,10 @@ SWEEP_WORKERS = 2
 RAMP_CODES = list(range(32))
 RAMP_WORKERS = 8
 
+# codes at which each segment's last cell is on, for the power table by block
+POWER_CODES = [0, 8, 16, 24, 31]
+POWER_SUPPLIES = {"clkrx": "vrx", "drivers": "vdrivers", "final": "vfinal"}
+
 # ACPR stimulus
 OFDM_SEED = 1
 CODE_RATE = 600e6
@@ -83,7 +87,24 @@ def stress_header(folder):
     return path
 
 
-def deck(code, env):
+def core_lines(split):
+    """The core, whole or as its three leaves on supplies of their own."""
+    enables = " ".join(f"en{k}" for k in range(31))
+    if not split:
+        return ["xcore rfclk hold tg_en " + enables + " drain force sense vdd vcas 0 bowdac_core"]
+    drives = " ".join(f"dr{k}" for k in range(31))
+    return [
+        "* leaves of bowdac_core, each on its own copy of vdd",
+        "vrx rx_supply 0 {vdd}",
+        "vdrivers drivers_supply 0 {vdd}",
+        "vfinal final_supply 0 {vdd}",
+        "xclkrx rfclk clk rx_supply 0 clkrx",
+        f"xdrivers clk hold {enables} {drives} drivers_supply 0 drivers",
+        f"xarray {drives} drain force sense tg_en vcas final_supply 0 array",
+    ]
+
+
+def deck(code, env, split=False):
     lines = [
         f"* codes testbench, code {code}",
         f".include {env['SIGNOFF_HEADER']}",
@@ -114,7 +135,7 @@ def deck(code, env):
         "xhold hold 0 vctl 0 sg13g2_buf_1",
         "xtg tg_en 0 vctl 0 sg13g2_buf_1",
         "",
-        "xcore rfclk hold tg_en " + " ".join(f"en{k}" for k in range(31)) + " drain force sense vdd vcas 0 bowdac_core",
+        *core_lines(split),
         "",
         f".tran 2p {CYCLES / F0:.6e} 0 4p",
         ".control",
@@ -123,15 +144,18 @@ def deck(code, env):
         "set wr_vecnames",
     ]
     probes = ["v(out)", "v(drain)", "i(vdd)", "v(vcas)", "i(vvpa)"]
-    for k in PROBED:
-        probes += [probe(k, "mid"), probe(k, "tail"), probe(k, "gate")]
+    if split:
+        probes += [f"i({source})" for source in POWER_SUPPLIES.values()]
+    else:
+        for k in PROBED:
+            probes += [probe(k, "mid"), probe(k, "tail"), probe(k, "gate")]
     lines += [f"wrdata code{code}.txt " + " ".join(probes), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(code, env, folder):
+def simulate(code, env, folder, split=False):
     path = folder / f"code{code}.sp"
-    path.write_text(deck(code, env))
+    path.write_text(deck(code, env, split))
     log_path = folder / f"code{code}.log"
 
     # reap ngspice here, so that its own CPU time is known when runs go in parallel
@@ -296,6 +320,44 @@ def ramp(env, folder, vdd, vpa):
         print(f"{name} = {value:.6g}")
 
 
+def block_power(supplies):
+    """Power of each block from the leaves' supplies at the codes that close each segment, in W.
+
+    supplies maps each code of POWER_CODES to the power drawn from each leaf's supply. The clock tree is
+    the drivers' supply at code 0, where every NAND holds its output and only ck switches, and each
+    segment's drivers and final inverters are the rise from the previous code."""
+    missing = [code for code in POWER_CODES if code not in supplies]
+    if missing:
+        raise MeasureError(f"no supply powers at codes {missing}")
+    rows = [("clkrx", supplies[31]["clkrx"]), ("clktree and ck line", supplies[0]["drivers"])]
+    for segment, (low, high) in enumerate(zip(POWER_CODES, POWER_CODES[1:]), start=1):
+        rows.append((f"segment {segment} drivers", supplies[high]["drivers"] - supplies[low]["drivers"]))
+    for segment, (low, high) in enumerate(zip(POWER_CODES, POWER_CODES[1:]), start=1):
+        rows.append((f"segment {segment} final inverters", supplies[high]["final"] - supplies[low]["final"]))
+    rows.append(("total", sum(supplies[31].values())))
+    return rows
+
+
+def power(env, folder, vdd):
+    """Driver and clock power by block at code 31, from the leaves on supplies of their own."""
+    def one(code):
+        log(f"codes: power run at code {code}")
+        table = simulate(code, env, folder, split=True)
+        t = waveform.column(table, "time")
+        return code, {block: -vdd * rf.mean_over(t, waveform.column(table, f"i({source})"), F0, WINDOW)
+                      for block, source in POWER_SUPPLIES.items()}
+
+    with ThreadPoolExecutor(max_workers=RAMP_WORKERS) as pool:
+        supplies = dict(pool.map(one, POWER_CODES))
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
+    lines = [f"# driver and clock power by block at code 31, {corner}, written by benches/codes.py --power (make power)",
+             "block,power_mw"]
+    for block, watts in block_power(supplies):
+        lines.append(f"{block},{1e3 * watts:.4g}")
+        print(f"{block.replace(' ', '_')}_mw = {1e3 * watts:.6g}")
+    (folder / "power_table.csv").write_text("\n".join(lines) + "\n")
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -306,6 +368,12 @@ def main():
     vpa = float(env["SIGNOFF_VPA"])
     if sys.argv[1:] == ["--ramp"]:
         ramp(env, folder, vdd, vpa)
+        return
+    if sys.argv[1:] == ["--power"]:
+        try:
+            power(env, folder, vdd)
+        except MeasureError as error:
+            raise SystemExit(f"codes: {error}")
         return
     if sys.argv[1:]:
         raise SystemExit(f"codes: unknown arguments {sys.argv[1:]}")

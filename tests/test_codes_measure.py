@@ -107,3 +107,27 @@ def test_gate_duty_by_cell(order):
     duties = dict(zip(codes.PROBED, order))
     measured = codes.gate_duty(table(codes, duties=duties))
     assert measured == pytest.approx(order, abs=0.05)
+
+
+def test_block_power_splits_segments_from_their_codes():
+    codes = load_codes()
+    supplies = {
+        0: {"clkrx": 0.8e-3, "drivers": 1.0e-3, "final": 0.0},
+        8: {"clkrx": 0.8e-3, "drivers": 1.5e-3, "final": 0.7e-3},
+        16: {"clkrx": 0.8e-3, "drivers": 2.3e-3, "final": 1.9e-3},
+        24: {"clkrx": 0.8e-3, "drivers": 3.2e-3, "final": 3.4e-3},
+        31: {"clkrx": 0.8e-3, "drivers": 5.0e-3, "final": 6.0e-3},
+    }
+    rows = dict(codes.block_power(supplies))
+    assert rows["clkrx"] == pytest.approx(0.8e-3)
+    assert rows["clktree and ck line"] == pytest.approx(1.0e-3)
+    assert [rows[f"segment {k} drivers"] for k in range(1, 5)] == pytest.approx([0.5e-3, 0.8e-3, 0.9e-3, 1.8e-3])
+    assert [rows[f"segment {k} final inverters"] for k in range(1, 5)] == pytest.approx([0.7e-3, 1.2e-3, 1.5e-3, 2.6e-3])
+    assert rows["total"] == pytest.approx(11.8e-3)
+
+
+def test_block_power_refuses_a_missing_code():
+    codes = load_codes()
+    supplies = {code: {"clkrx": 1e-3, "drivers": 1e-3, "final": 1e-3} for code in (0, 8, 16, 31)}
+    with pytest.raises(MeasureError, match="24"):
+        codes.block_power(supplies)
