@@ -64,7 +64,7 @@ xcore rfclk hold tg_en en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en
 iprobein 0 xcore.xclkrx.in dc 0 ac 1
 iprobemid 0 xcore.xclkrx.mid dc 0 ac 0
 
-.save v(xcore.xclkrx.in) v(xcore.xclkrx.mid) v(xcore.ck) v(vdd) i(vdd) i(vvpa)
+.save v(xcore.xclkrx.in) v(xcore.xclkrx.mid) v(xcore.xdrivers.ck) v(vdd) i(vdd) i(vvpa)
 
 .control
 let period = 1/2.4e9
@@ -107,7 +107,7 @@ else
 end
 
 * the post script takes the start-up time from this table
-wrdata receiver_ck.txt v(xcore.ck) v(vdd)
+wrdata receiver_ck.txt v(xcore.xdrivers.ck) v(vdd)
 
 * drain supply current at code 0 with rfclk absent, the receiver resting at its trip point
 * Take it from the end of a transient, because a failed operating point would silently

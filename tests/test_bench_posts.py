@@ -162,7 +162,7 @@ def write_receiver(folder, a0=4.0, pole=50e6, swings=((50e-9, 125e-9),), vdd=1.2
     for start, stop in swings:
         inside = (t >= start) & (t < stop)
         ck[inside] = square[inside]
-    write_table(folder / "receiver_ck.txt", {"time": t, "v(xcore.ck)": ck, "v(vdd)": np.minimum(1, t / 100e-9) * vdd})
+    write_table(folder / "receiver_ck.txt", {"time": t, "v(xcore.xdrivers.ck)": ck, "v(vdd)": np.minimum(1, t / 100e-9) * vdd})
 
 
 def run_receiver(tmp_path, monkeypatch, capsys, **options):
@@ -222,7 +222,71 @@ def test_receiver_missing_table_fails(tmp_path, monkeypatch, capsys):
 def test_receiver_garbled_table_fails(tmp_path, monkeypatch, capsys):
     print("receiver post: a garbled clock table must fail")
     write_receiver(tmp_path)
-    (tmp_path / "receiver_ck.txt").write_text(" time v(xcore.ck) v(vdd)\n 0 0 0\n 1e-9 x 1.2\n")
+    (tmp_path / "receiver_ck.txt").write_text(" time v(xcore.xdrivers.ck) v(vdd)\n 0 0 0\n 1e-9 x 1.2\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError, match="non-number"):
         load("receiver_post").main()
+
+
+def write_named_receiver(folder, prefix, clock, **options):
+    # the same loop and clock as write_receiver, under other table and net names
+    write_receiver(folder, **options)
+    (folder / "receiver_loop.txt").rename(folder / f"{prefix}_loop.txt")
+    clock_table = (folder / "receiver_ck.txt").read_text().replace("v(xcore.xdrivers.ck)", f"v({clock})", 1)
+    (folder / "receiver_ck.txt").unlink()
+    (folder / f"{prefix}_ck.txt").write_text(clock_table)
+
+
+def run_named_receiver(tmp_path, monkeypatch, capsys, argv, **options):
+    write_named_receiver(tmp_path, "clkrx", "clk", **options)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    load("receiver_post").main(argv)
+    printed = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+
+
+def test_receiver_named_tables(tmp_path, monkeypatch, capsys):
+    print("receiver post: clkrx tables with clk give 36.9 degrees and full swing from 50 ns")
+    figures = run_named_receiver(tmp_path, monkeypatch, capsys, ["--tables", "clkrx", "--clock", "clk"], a0=10.0)
+    assert figures["phase_margin_deg"] == pytest.approx(180 - 2 * np.degrees(np.arctan(3.0)), abs=0.5)
+    assert figures["startup_ns"] == pytest.approx(123 / F0 * 1e9, abs=1e-6)
+
+
+def test_receiver_named_clock_late_run(tmp_path, monkeypatch, capsys):
+    print("receiver post: the named clock dropping out counts from its last full-swing run")
+    swings = ((20e-9, 60e-9), (70e-9, 125e-9))
+    figures = run_named_receiver(tmp_path, monkeypatch, capsys, ["--tables", "clkrx", "--clock", "clk"],
+                                 swings=swings)
+    assert figures["startup_ns"] == pytest.approx(171 / F0 * 1e9, abs=1e-6)
+
+
+def test_receiver_named_clock_missing_fails(tmp_path, monkeypatch, capsys):
+    print("receiver post: a clock net that is not in the table must fail")
+    write_named_receiver(tmp_path, "clkrx", "clk")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match=r"v\(xcore.xdrivers.ck\)"):
+        load("receiver_post").main(["--tables", "clkrx"])
+
+
+def test_receiver_named_tables_missing_fails(tmp_path, monkeypatch, capsys):
+    print("receiver post: the default table names in a clkrx run folder must fail")
+    write_named_receiver(tmp_path, "clkrx", "clk")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="receiver_loop"):
+        load("receiver_post").main(["--clock", "clk"])
+
+
+def test_receiver_named_garbled_loop_fails(tmp_path, monkeypatch, capsys):
+    print("receiver post: a garbled clkrx loop table must fail")
+    write_named_receiver(tmp_path, "clkrx", "clk")
+    (tmp_path / "clkrx_loop.txt").write_text(" frequency loopgain loopgain\n 1e5 4 0\n 1e6 nope 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="non-number"):
+        load("receiver_post").main(["--tables", "clkrx", "--clock", "clk"])
+
+
+def test_receiver_unknown_option_fails(tmp_path, monkeypatch):
+    print("receiver post: an unknown option must stop the script")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        load("receiver_post").main(["--net", "clk"])
