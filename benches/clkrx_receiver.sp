@@ -12,10 +12,10 @@ xdut rfclk clk vdd 0 clkrx
 
 * clock tree input: the hold gate with hold low, as in cells/clktree.sp
 vhold hold 0 0
-xnc ckb clk 0 0 sg13_lv_nmos w=5u l=0.13u ng=1
-xnh ckb hold 0 0 sg13_lv_nmos w=5u l=0.13u ng=1
-xph stack hold vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2
-xpc ckb clk stack vdd sg13_lv_pmos w=20u l=0.13u ng=2
+xnc ckb clk 0 0 sg13_lv_nmos w=5u l=0.13u ng=10
+xnh ckb hold 0 0 sg13_lv_nmos w=5u l=0.13u ng=10
+xph stack hold vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
+xpc ckb clk stack vdd sg13_lv_pmos w=20u l=0.13u ng=10
 
 * loop-gain probes, zero in the transient
 * Both AC runs keep the loop closed and inject current, first into the receiver input and then into mid. Stage 1
