@@ -52,7 +52,12 @@ rforce force drain 2
 rlead drain sense 2
 rmeter sense 0 1g
 
-xdut dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 dr16 dr17 dr18 dr19 dr20 dr21 dr22 dr23 dr24 dr25 dr26 dr27 dr28 dr29 dr30 drain vcas vdrv 0 array
+* test gates off, their force and sense leads left on a high-impedance load
+vtgen tg_en 0 0
+rtgforce tg_force 0 1g
+rtgsense tg_sense 0 1g
+
+xdut dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 dr16 dr17 dr18 dr19 dr20 dr21 dr22 dr23 dr24 dr25 dr26 dr27 dr28 dr29 dr30 drain tg_force tg_sense tg_en vcas vdrv 0 array
 
 * one operating point for each segment
 .dc vselect 1 4 1

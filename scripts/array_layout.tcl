@@ -24,6 +24,17 @@ set rows {
 set probed {0 8 16 30}
 set ballast_rows 3
 
+# Size the vcas decoupling, the shunt capacitor and the test gates in um
+set decoupling {
+    mos_w 10.0 mos_l 1.0 fingers 200 mos_rows 10 spine_fingers 5
+    mim_side 25.0 mim_count 4 mim_pitch 27.4
+}
+set shunt_side 17.5
+set testgate {
+    force_w 5.0 force_fingers 4 sense_w 2.0
+    hv_l 0.45 lv_l 0.13
+}
+
 # Size the bus and rails in um
 set bus_width 10.0
 set vss_width 2.4
@@ -56,10 +67,11 @@ proc device {type args} {
         findlabel R2_0
         dict set geometry pitch [expr {abs([lindex [box values] 1] - $y1)}]
     } else {
-        findlabel D0
+        set single [expr {[dict get $args nf] == 1}]
+        findlabel [expr {$single ? "D" : "D0"}]
         lassign [box values] x0 row
         dict set geometry row $row
-        findlabel S1
+        findlabel [expr {$single ? "S" : "S1"}]
         dict set geometry c0 $x0
         dict set geometry pitch [expr {[lindex [box values] 0] - $x0}]
         findlabel G
@@ -233,6 +245,50 @@ proc build_cell {n} {
         vss [list $yvss $yrail] vcas [list $yvcas [expr {$yvcas + $vcas_width}]] bus $yb]
 }
 
+# Draw one row of the MOS capacitor, centred at x = 0, gate bar up and vss bar down
+# Every finger's source and drain go to vss, and vias to the m3 spines sit on both bars.
+proc build_decoupling_row {} {
+    global decoupling
+    dict with decoupling {}
+    set cell decaprow
+    puts "array: drawing a row of $fingers fingers of the vcas decoupling"
+    set mos [device sg13_hv_nmos nf $fingers w $mos_w l $mos_l guard 0 conn_gates 1 viagate 0 topc 1 botc 0]
+    cellname create $cell
+    load $cell
+    place $mos 0 0
+    set pitch [dict get $mos pitch]
+    set c0 [dict get $mos c0]
+    set half [expr {$fingers * $pitch / 2 + 1.5}]
+
+    # Widen the gate contact row into the vcas bar
+    set g [dict get $mos gate]
+    set top [expr {$g + 0.7}]
+    rect m1 -$half [expr {$g - 0.08}] $half $top
+    rect m2 -$half [expr {$mos_w / 2 + 0.22}] $half $top
+    rect via1 [expr {0.1 - $half}] [expr {$mos_w / 2 + 0.32}] [expr {$half - 0.1}] [expr {$top - 0.1}]
+
+    # Run every source and drain down to the vss bar
+    set bottom [expr {-$mos_w / 2 - 1.0}]
+    rect m2 -$half $bottom $half [expr {-$mos_w / 2 - 0.25}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$c0 + $k * $pitch}]
+        rect m2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] [expr {0.1 - $mos_w / 2}]
+    }
+
+    # Drop vias to the spines, vss on even spines and vcas on odd ones
+    set spines {}
+    for {set k 0} {$k <= $fingers} {incr k $spine_fingers} {
+        set x [expr {$c0 + $k * $pitch}]
+        if {($k / $spine_fingers) % 2} {
+            rect via2 [expr {$x - 0.55}] [expr {$mos_w / 2 + 0.32}] [expr {$x + 0.55}] [expr {$top - 0.1}]
+        } else {
+            rect via2 [expr {$x - 0.55}] [expr {$bottom + 0.1}] [expr {$x + 0.55}] [expr {-$mos_w / 2 - 0.35}]
+        }
+        lappend spines $x
+    }
+    return [dict create name $cell half $half top $top bottom $bottom spines $spines]
+}
+
 # Map a point of a cell placed at x with its outer edge at y0, flipped for the upper row
 proc at {point x y0 flip} {
     lassign $point px py
@@ -316,7 +372,7 @@ foreach {y1 y2} [list $c1 $c2 [expr {$top - $c2}] [expr {$top - $c1}]] {
     rect {m3 m4} [expr {$left - 5}] $y1 $right $y2
 }
 rect {m3 m4} [expr {$left - 5}] $c1 [expr {$left - 3}] [expr {$top - $c1}]
-pin vcas m3 [list [expr {$left - 4}] $height] [expr {$count + 2}]
+pin vcas m3 [list [expr {$left - 4}] $height] [expr {$count + 5}]
 set x1 [expr {$left - 7 - $strap_width}]
 set x2 [expr {$left - 7}]
 foreach {y1 y2} [list -1.2 $vdrv_width [expr {$top - $vdrv_width}] [expr {$top + 1.2}]] {
@@ -326,12 +382,178 @@ foreach {y1 y2} [list -1.2 $vdrv_width [expr {$top - $vdrv_width}] [expr {$top +
     rect via5 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
 }
 rect m7 $x1 -1.2 $x2 [expr {$top + 1.2}]
-pin vdrv m7 [list [expr {($x1 + $x2) / 2}] $height] [expr {$count + 3}]
+pin vdrv m7 [list [expr {($x1 + $x2) / 2}] $height] [expr {$count + 6}]
 foreach {y1 y2} [list $v1 $v2 [expr {$top - $v2}] [expr {$top - $v1}]] {
     rect {m2 m3 m4 m5 m6 m7} $left $y1 [expr {$right + 1 + $strap_width}] $y2
 }
 rect m7 [expr {$right + 1}] $v1 [expr {$right + 1 + $strap_width}] [expr {$top - $v1}]
-pin vss m7 [list [expr {$right + 1 + $strap_width / 2}] $height] [expr {$count + 4}]
+pin vss m7 [list [expr {$right + 1 + $strap_width / 2}] $height] [expr {$count + 7}]
+
+# Place the MOS capacitor rows beyond the vdrv strap, mirrored in pairs to share their bars
+set decap_row [build_decoupling_row]
+load array
+dict with decoupling {}
+set half [dict get $decap_row half]
+set row_top [dict get $decap_row top]
+set row_bottom [dict get $decap_row bottom]
+set xc [expr {$x1 - 2.5 - $half}]
+set y [expr {$height - ($mos_rows / 2) * $row_top + ($mos_rows / 2 - 1) * $row_bottom}]
+set block_bottom [expr {$y + $row_bottom}]
+set taps [list $block_bottom]
+for {set k 0} {$k < $mos_rows} {incr k} {
+    place $decap_row $xc $y [expr {$k % 2 ? "v" : 0}]
+    set block_top [expr {$k % 2 ? $y - $row_bottom : $y + $row_top}]
+    if {$k % 2} {
+        lappend taps $block_top
+    }
+    set y [expr {$y + ($k % 2 ? -2 * $row_bottom : 2 * $row_top)}]
+}
+set block_left [expr {$xc - $half}]
+set block_right [expr {$xc + $half}]
+
+# Tie the substrate along every vss bar, because the kit wants a tap within 20 um of all n+ diffusion
+foreach yt $taps {
+    rect hvpsd [expr {$block_left + 0.3}] [expr {$yt - 0.3}] [expr {$block_right - 0.3}] [expr {$yt + 0.3}]
+    rect {hvpsc via1} [expr {$block_left + 0.5}] [expr {$yt - 0.2}] [expr {$block_right - 0.5}] [expr {$yt + 0.2}]
+}
+
+# Lay the MIM units over the rows, vss plates on m4 straps and vcas top plates joined on TopMetal1
+set mim [magic::gencell_makecell sg13g2::cap_cmim w $mim_side l $mim_side doports 1]
+load array
+set plate [expr {$mim_side / 2 + 0.6}]
+set mim_rows {}
+for {set j 0} {$j < $mim_count} {incr j} {
+    lappend mim_rows [expr {$height + ($j - ($mim_count - 1) / 2.0) * $mim_pitch}]
+}
+set mim_columns {}
+for {set i 0} {$i < $mim_count} {incr i} {
+    lappend mim_columns [expr {$block_left + 1 + $plate + $i * $mim_pitch}]
+}
+foreach ym $mim_rows {
+    foreach xm $mim_columns {
+        box values 0 0 0 0
+        getcell $mim child 0 0 parent [um $xm] [um $ym]
+    }
+}
+set drop [expr {[lindex $mim_columns end] + $plate + 2.5}]
+foreach ym $mim_rows {
+    rect m6 [lindex $mim_columns 0] [expr {$ym - 4}] [expr {$drop + 1.1}] [expr {$ym + 4}]
+}
+rect m6 [expr {$drop - 1.1}] [expr {[lindex $mim_rows 0] - 4}] [expr {$drop + 1.1}] [expr {[lindex $mim_rows end] + 4}]
+
+# Join the spines with m4 straps, the array's rails among them
+set vss_straps [list [list $v1 $v2] [list [expr {$top - $v2}] [expr {$top - $v1}]] \
+    [list [expr {[lindex $mim_rows 0] - 1.2}] [expr {[lindex $mim_rows 0] + 1.2}]] \
+    [list [expr {[lindex $mim_rows end] - 1.2}] [expr {[lindex $mim_rows end] + 1.2}]]]
+set vcas_straps [list [list $c1 $c2] [list [expr {$top - $c2}] [expr {$top - $c1}]]]
+foreach strap $vss_straps {
+    lassign $strap y1 y2
+    rect m4 $block_left $y1 $block_right $y2
+    foreach xm $mim_columns {
+        rect via4 [expr {$xm - $plate + 1}] [expr {$y1 + 0.2}] [expr {$xm + $plate - 1}] [expr {$y2 - 0.2}]
+    }
+}
+foreach strap [lrange $vss_straps 0 1] {
+    lassign $strap y1 y2
+    rect m4 $block_right $y1 $left $y2
+}
+foreach strap $vcas_straps {
+    lassign $strap y1 y2
+    rect m4 $block_left $y1 [expr {$left - 5}] $y2
+    rect m3 [expr {$block_right + 0.5}] $y1 [expr {$left - 5}] $y2
+    rect m5 [expr {$drop - 1.1}] [expr {$y1 - 0.3}] [expr {$drop + 1.1}] [expr {$y2 + 0.3}]
+    rect via5 [expr {$drop - 0.6}] [expr {$y1 + 0.2}] [expr {$drop + 0.6}] [expr {$y2 - 0.2}]
+    rect via4 [expr {$drop - 0.8}] [expr {$y1 + 0.2}] [expr {$drop + 0.8}] [expr {$y2 - 0.2}]
+}
+set index 0
+foreach x [dict get $decap_row spines] {
+    set x [expr {$xc + $x}]
+    rect m3 [expr {$x - 0.75}] $block_bottom [expr {$x + 0.75}] $block_top
+    foreach strap [expr {$index % 2 ? $vcas_straps : $vss_straps}] {
+        lassign $strap y1 y2
+        rect via3 [expr {$x - 0.55}] [expr {$y1 + 0.2}] [expr {$x + 0.55}] [expr {$y2 - 0.2}]
+    }
+    incr index
+}
+
+# Place the shunt capacitor beyond the vss strap, its top plate on the drain bus
+set shunt [magic::gencell_makecell sg13g2::cap_cmim w $shunt_side l $shunt_side doports 1]
+load array
+set xs [expr {$right + 1 + $strap_width + 2 + $shunt_side / 2 + 0.6}]
+box values 0 0 0 0
+getcell $shunt child 0 0 parent [um $xs] [um $height]
+set shunt_right [expr {$xs + $shunt_side / 2 + 0.6}]
+rect m5 [expr {$right + $strap_width}] $v1 $shunt_right [expr {$top - $v1}]
+
+# Place the test gates beyond the shunt, force path on the left and sense path on the right
+dict with testgate {}
+set common [list guard 0 conn_gates 1 viagate 0]
+set force_outer [device sg13_hv_nmos {*}$common nf $force_fingers w $force_w l $hv_l topc 1 botc 0]
+set sense_outer [device sg13_hv_nmos {*}$common nf 1 w $sense_w l $hv_l topc 1 botc 0]
+set force_inner [device sg13_lv_nmos {*}$common nf $force_fingers w $force_w l $lv_l topc 0 botc 1]
+set sense_inner [device sg13_hv_nmos {*}$common nf 1 w $sense_w l $hv_l topc 0 botc 1]
+load array
+set upper [expr {$top - ($c1 + $c2) / 2}]
+set ymid [expr {$upper - $force_w - 0.82}]
+set lower [expr {$ymid - $force_w - 0.82}]
+set xf [expr {$shunt_right + 4}]
+set xsense [expr {$xf + [lindex [dict get $force_outer bbox] 2] + 1.8 - [lindex [dict get $sense_outer bbox] 0]}]
+foreach {dev x gate} [list $force_outer $xf $upper $sense_outer $xsense $upper $force_inner $xf $lower $sense_inner $xsense $lower] {
+    place $dev $x [expr {$gate - [dict get $dev gate]}]
+}
+set gate_left [contact $force_outer $xf 0]
+set gate_right [contact $sense_outer $xsense 1]
+rect m1 [expr {$gate_left - 0.9}] [expr {$upper - 0.08}] [expr {$gate_right + 0.1}] [expr {$upper + 0.08}]
+rect m1 [expr {$gate_left - 0.9}] [expr {$lower - 0.08}] [expr {$gate_right + 0.1}] [expr {$lower + 0.08}]
+rect {via1 via2 via3} [expr {$gate_left - 0.9}] [expr {$upper - 0.25}] [expr {$gate_left - 0.4}] [expr {$upper + 0.25}]
+rect {via1 via2} [expr {$gate_left - 0.9}] [expr {$lower - 0.25}] [expr {$gate_left - 0.4}] [expr {$lower + 0.25}]
+rect {m3 m4} $right [expr {$top - $c2}] [expr {$gate_left - 0.4}] [expr {$top - $c1}]
+
+# Run the outer sources and inner drains to the middle straps, the rest to the outer straps
+foreach {dev x name} [list $force_outer $xf f $sense_outer $xsense s] {
+    set n [expr {$name eq "f" ? $force_fingers : 1}]
+    set strap_left [expr {[contact $dev $x 0] - 0.1}]
+    set strap_right [expr {[contact $dev $x $n] + 0.1}]
+    rect m2 $strap_left [expr {$ymid - 0.3}] $strap_right [expr {$ymid + 0.3}]
+    rect m2 $strap_left [expr {$lower - 0.9}] $strap_right [expr {$lower - 0.3}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set xk [contact $dev $x $k]
+        if {$k % 2} {
+            rect m2 [expr {$xk - 0.1}] [expr {$ymid - 0.3}] [expr {$xk + 0.1}] [expr {$upper - 0.5}]
+        } else {
+            rect m2 [expr {$xk - 0.1}] [expr {$upper - 1.0}] [expr {$xk + 0.1}] [expr {$upper + 0.9}]
+        }
+    }
+    set inner [expr {$name eq "f" ? $force_inner : $sense_inner}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set xk [contact $inner $x $k]
+        if {$k % 2 == ($name eq "f")} {
+            rect m2 [expr {$xk - 0.1}] [expr {$lower + 0.5}] [expr {$xk + 0.1}] [expr {$ymid + 0.3}]
+        } else {
+            rect m2 [expr {$xk - 0.1}] [expr {$lower - 0.9}] [expr {$xk + 0.1}] [expr {$lower + 1.0}]
+        }
+    }
+}
+
+# Bring the drain down from the bus to a strap over the outer gates
+set xd [expr {$gate_right + 1.6}]
+rect m2 [expr {$gate_left - 0.1}] [expr {$upper + 0.3}] [expr {$xd + 1.1}] [expr {$upper + 0.9}]
+rect {m2 m3 m4 m5 m6} [expr {$xd - 1.1}] [expr {$upper - 0.5}] [expr {$xd + 1.1}] [expr {$upper + 1.7}]
+rect {via2 via3 via4} [expr {$xd - 0.8}] [expr {$upper - 0.3}] [expr {$xd + 0.8}] [expr {$upper + 1.5}]
+rect via5 [expr {$xd - 0.6}] [expr {$upper - 0.1}] [expr {$xd + 0.6}] [expr {$upper + 1.1}]
+rect m6 $right $b1 [expr {$xd + 1.1}] [expr {$top - $b1}]
+rect m6 [expr {$xd - 1.1}] $b1 [expr {$xd + 1.1}] [expr {$upper + 1.7}]
+
+# Tie the substrate under the test gates to the vss plate of the shunt
+set yt [expr {$lower - 2.2}]
+rect psd [expr {$shunt_right - 1.7}] [expr {$yt - 0.3}] [expr {$xd + 1.1}] [expr {$yt + 0.3}]
+rect psc [expr {$shunt_right - 1.5}] [expr {$yt - 0.2}] [expr {$xd + 0.9}] [expr {$yt + 0.2}]
+rect {via1 via2 via3 via4} [expr {$shunt_right - 1.5}] [expr {$yt - 0.2}] [expr {$shunt_right - 0.3}] [expr {$yt + 0.2}]
+
+# Label the test ports
+pin force m2 [list [contact $force_inner $xf 0] [expr {$lower - 0.6}]] [expr {$count + 2}]
+pin sense m2 [list [contact $sense_inner $xsense 1] [expr {$lower - 0.6}]] [expr {$count + 3}]
+pin tg_en m2 [list [expr {$gate_left - 0.65}] $lower] [expr {$count + 4}]
 
 # List the dr pins and the cell edges for the drivers' layout
 file mkdir build/array

@@ -8,6 +8,7 @@ from pathlib import Path
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 RESISTORS = {"rppd"}
+CAPACITORS = {"cap_cmim", "cap_rfcmim"}
 
 
 def fail(message):
@@ -39,7 +40,7 @@ def merge(lines):
     others = []
     for line_number, line in lines:
         tokens = line.split()
-        model = next((token for token in tokens[1:] if token in MOS | RESISTORS), None)
+        model = next((token for token in tokens[1:] if token in MOS | RESISTORS | CAPACITORS), None)
         if not tokens[0].upper().startswith("X") or model is None:
             others.append(line)
             continue
@@ -58,6 +59,14 @@ def merge(lines):
             diffusion[source][1] += number(values.get("ps", "0"), line_number)
             first, second = sorted([drain, source])
             key = (model, first, gate, second, bulk, values["l"])
+            if drain == source:
+                key += (values.get("w", "0"),)
+        elif model in CAPACITORS:
+            # a MIM is polarised, so its plates keep their order
+            if len(nets) != 2:
+                fail(f"line {line_number}: a capacitor with {len(nets)} nets")
+            key = (model, nets[0], nets[1], values["l"], values["w"])
+            diffusion = {}
         else:
             if len(nets) != 3:
                 fail(f"line {line_number}: a resistor with {len(nets)} nets")
@@ -78,13 +87,25 @@ def merge(lines):
     for index, (key, group) in enumerate(groups.items()):
         model = key[0]
         if model in MOS:
-            _, drain, gate, source, bulk, length = key
+            _, drain, gate, source, bulk, length = key[:6]
             ad, pd = group["diffusion"][drain]
             area_s, ps = group["diffusion"][source]
             extra = " ".join(f"{name}={value}" for name, value in group["values"].items()
                              if name not in {"ad", "pd", "as", "ps", "w", "l", "ng", "m"})
+            if drain == source:
+                # PSP's gate resistance grows with ng at a fixed total width, so a MOS capacitor is
+                # written as single fingers with m, and its one diffusion net is shared out among them
+                count = group["count"]
+                ad, pd = ad / (2 * count), pd / (2 * count)
+                merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={group['width'] / count:.6g} "
+                              f"l={length} ng=1 m={count} ad={ad:.6g} pd={pd:.6g} as={ad:.6g} ps={pd:.6g} "
+                              f"{extra}".rstrip())
+                continue
             merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={group['width']:.6g} l={length} "
                           f"ng={group['count']} ad={ad:.6g} pd={pd:.6g} as={area_s:.6g} ps={ps:.6g} {extra}".rstrip())
+        elif model in CAPACITORS:
+            _, top, bottom, length, width = key
+            merged.append(f"XC{index} {top} {bottom} {model} l={length} w={width} m={group['count']}")
         else:
             _, first, second, bulk, length, width = key
             merged.append(f"XR{index} {first} {second} {bulk} {model} l={length} w={width} m={group['count']}")
@@ -117,7 +138,7 @@ def main():
             if body is None:
                 fail(f"line {line_number}: .ends without .subckt")
             merged = merge(body)
-            devices += sum(1 for item in merged if item.startswith("XM") or item.startswith("XR"))
+            devices += sum(1 for item in merged if item[:2] in {"XM", "XR", "XC"})
             output += merged + [line]
             body = None
         elif body is not None and line.strip():

@@ -19,7 +19,7 @@ def run(source, target):
 def devices(text):
     found = {}
     for line in text.splitlines():
-        if line.startswith("XM") or line.startswith("XR"):
+        if line[:2] in {"XM", "XR", "XC"}:
             tokens = line.split()
             values = dict(token.split("=", 1) for token in tokens if "=" in token)
             found[tuple(token for token in tokens[1:] if "=" not in token)] = values
@@ -55,6 +55,42 @@ def test_resistors_and_capacitors(tmp_path):
     assert len(merged) == 4
 
 
+def test_mos_capacitor_and_mim_units(tmp_path):
+    print("merge_fingers: four MOS capacitor fingers on vss, and MIM units of two sizes and both plate orders")
+    source = tmp_path / "decoupling.spice"
+    source.write_text(
+        ".subckt array drain vcas vss\n"
+        "X0 vss vcas vss vss sg13_hv_nmos ad=1.9p pd=10.38u as=7.6p ps=41.52u w=10u l=1u pre_layout=0\n"
+        "X1 vss vcas vss vss sg13_hv_nmos ad=1.9p pd=10.38u as=0 ps=0 w=10u l=1u pre_layout=0\n"
+        "X2 vss vcas vss vss sg13_hv_nmos ad=1.9p pd=10.38u as=0 ps=0 w=10u l=1u pre_layout=0\n"
+        "X3 vss vcas vss vss sg13_hv_nmos ad=1.9p pd=10.38u as=0 ps=0 w=10u l=1u pre_layout=0\n"
+        "X4 vcas vss cap_cmim l=25u w=25u\n"
+        "X5 vcas vss cap_cmim l=25u w=25u\n"
+        "X6 drain vss cap_cmim l=17.5u w=17.5u\n"
+        "X7 vss drain cap_cmim l=17.5u w=17.5u\n"
+        "Cw0 vcas vss 1.2e-12\n"
+        ".ends array\n")
+    target = tmp_path / "merged.spice"
+    result = run(source, target)
+    assert result.returncode == 0, result.stderr
+    merged = devices(target.read_text())
+
+    # one finger a device with m, and the lumped diffusion shared out evenly
+    capacitor = merged[("vss", "vcas", "vss", "vss", "sg13_hv_nmos")]
+    assert float(capacitor["w"]) * int(capacitor["m"]) == pytest.approx(40e-6, rel=1e-6, abs=0)
+    assert capacitor["ng"] == "1"
+    assert capacitor["m"] == "4"
+    assert float(capacitor["ad"]) == pytest.approx(1.9e-12, rel=1e-6, abs=0)
+    assert float(capacitor["as"]) == pytest.approx(1.9e-12, rel=1e-6, abs=0)
+    assert float(capacitor["ps"]) == pytest.approx(10.38e-6, rel=1e-6, abs=0)
+
+    # MIM units merge by size, and a unit drawn the other way up stays apart
+    assert merged[("vcas", "vss", "cap_cmim")] == {"l": "25u", "w": "25u", "m": "2"}
+    assert merged[("drain", "vss", "cap_cmim")]["m"] == "1"
+    assert merged[("vss", "drain", "cap_cmim")]["m"] == "1"
+    assert len(merged) == 4
+
+
 def test_missing_and_garbled_input(tmp_path):
     print("merge_fingers: a missing netlist and a garbled device line must fail")
     assert run(tmp_path / "none.spice", tmp_path / "out.spice").returncode != 0
@@ -63,6 +99,11 @@ def test_missing_and_garbled_input(tmp_path):
     result = run(garbled, tmp_path / "out.spice")
     assert result.returncode != 0
     assert "cannot read the number" in result.stderr
+    plates = tmp_path / "plates.spice"
+    plates.write_text(".subckt array a b\nX0 a b vss cap_cmim l=25u w=25u\n.ends array\n")
+    result = run(plates, tmp_path / "out.spice")
+    assert result.returncode != 0
+    assert "a capacitor with 3 nets" in result.stderr
     empty = tmp_path / "empty.spice"
     empty.write_text(".subckt array a b\nCw0 a b 1f\n.ends array\n")
     assert run(empty, tmp_path / "out.spice").returncode != 0
