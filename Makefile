@@ -58,7 +58,7 @@ RUN ?= build/signoff/bowdac
 RUN_NAME ?=
 .PHONY: plots
 plots:
-	$(PYTHON) scripts/plots.py $(RUN) build/array/array.gds doc/plots "$(RUN_NAME)"
+	$(PYTHON) scripts/plots.py $(RUN) build doc/plots "$(RUN_NAME)"
 
 # loss breakdown at code 31, outside CI
 CORNER ?= tt

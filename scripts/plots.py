@@ -18,17 +18,33 @@ R_OUT = 50.0
 ROOT = Path(__file__).resolve().parent.parent
 RUN_NAME = None
 
-# layout view, run under the Python that carries the klayout module
+# layout view of the drawn leaves, run under the Python that carries the klayout module
+# The drivers are drawn in the array's coordinates. The receiver is shown under the clock tree.
 LAYOUT_SCRIPT = """
 import sys
+import klayout.db as db
 import klayout.lay as lay
+core = db.Layout()
+top = core.create_cell("core")
+for item in sys.argv[3:]:
+    path, dx, dy = item.split(",")
+    leaf = db.Layout()
+    leaf.read(path)
+    cell = core.create_cell(leaf.top_cell().name)
+    cell.copy_tree(leaf.top_cell())
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(float(dx), float(dy))))
+merged = sys.argv[2] + ".gds"
+core.write(merged)
 view = lay.LayoutView()
-view.load_layout(sys.argv[1], True)
-view.load_layer_props(sys.argv[2])
+view.load_layout(merged, True)
+view.load_layer_props(sys.argv[1])
 view.max_hier()
 view.zoom_fit()
-view.save_image(sys.argv[3], 1600, 560)
+view.save_image(sys.argv[2], 1600, 700)
 """
+
+# leaves in the drawn core, and where each one's origin lies in um
+LEAVES = [("array", 0.0, 0.0), ("drivers", 0.0, 0.0), ("clkrx", -20.8, -43.0)]
 
 
 def log(message):
@@ -121,27 +137,29 @@ def spectrum(run, folder):
            f"{run} (real-number model fitted at each corner)", folder / "acpr_spectrum.png")
 
 
-def layout(gds, folder):
+def layout(build, folder):
     python = os.environ.get("PYTHON_EXE", "python3")
     properties = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    raw = folder / "array_layout_raw.png"
-    subprocess.run([python, "-c", LAYOUT_SCRIPT, str(gds), str(properties), str(raw)], check=True)
+    raw = folder / "core_layout_raw.png"
+    leaves = [f"{build / name / name}.gds,{dx},{dy}" for name, dx, dy in LEAVES]
+    subprocess.run([python, "-c", LAYOUT_SCRIPT, str(properties), str(raw), *leaves], check=True)
 
     # add the source line under the view
     picture = plt.imread(raw)
-    figure, axes = plt.subplots(figsize=(7.0, 2.7))
+    figure, axes = plt.subplots(figsize=(7.0, 3.2))
     axes.imshow(picture)
     axes.set_axis_off()
-    stamp(figure, f"{gds} (drawn by scripts/array_layout.tcl)")
+    stamp(figure, f"{build}/{{array,drivers,clkrx}} (drawn by scripts/*_layout.tcl, leaves not joined)")
     figure.tight_layout()
-    figure.savefig(folder / "array_layout.png", dpi=120)
+    figure.savefig(folder / "core_layout.png", dpi=120)
     raw.unlink()
+    Path(str(raw) + ".gds").unlink()
 
 
 def main():
     if len(sys.argv) not in (4, 5):
-        sys.exit("usage: plots.py RUN_FOLDER ARRAY_GDS OUTPUT_FOLDER [RUN_NAME]")
-    run, gds, folder = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+        sys.exit("usage: plots.py RUN_FOLDER BUILD_FOLDER OUTPUT_FOLDER [RUN_NAME]")
+    run, build, folder = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
     global RUN_NAME
     RUN_NAME = sys.argv[4] if len(sys.argv) == 5 else None
     folder.mkdir(parents=True, exist_ok=True)
@@ -154,8 +172,8 @@ def main():
     efficiency(run, folder)
     log("ACPR spectrum")
     spectrum(run, folder)
-    log(f"layout of {gds}")
-    layout(gds, folder)
+    log(f"layout of the drawn leaves in {build}")
+    layout(build, folder)
 
 
 if __name__ == "__main__":
