@@ -27,7 +27,6 @@ MODELS = KIT / "libs.tech/ngspice/models"
 # this share of the level it held when the gate crossed half swing.
 MID_FALL = 0.1
 
-CELL = "xcore.xarray.xcell{}"
 LOAD_PARTS = {
     "rld": ("L_D loss resistor", "v(xload.feed)", "v(drain)"),
     "rls": ("series arm, inductor loss resistor", "v(xload.sa)", "v(xload.sb)"),
@@ -176,41 +175,83 @@ def instrument_caps(text, name):
     return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n", probes
 
 
+def instances(lines, name):
+    """Instance lines of a subcircuit, by instance name, parameters left out."""
+    start, end = subckt_body(lines, name)
+    result = {}
+    for line in lines[start + 1:end]:
+        tokens = [token for token in line.split() if "=" not in token]
+        if tokens[0].lower().startswith("x"):
+            result[tokens[0]] = tokens[1:]
+    return lines[start].split()[2:], result
+
+
+def find_instance(lines, parent, child):
+    _, found = instances(lines, parent)
+    names = [name for name, tokens in found.items() if tokens[-1] == child]
+    if len(names) != 1:
+        fail(f"{parent} holds {len(names)} instances of {child}, one expected")
+    return names[0], found[names[0]][:-1]
+
+
+def outer_net(net, ports, nets, path):
+    # a port takes the net it is wired to, an inner net its hierarchical name
+    return nets[ports.index(net)] if net in ports else f"{path}.{net}"
+
+
 def core_instances():
-    # instance name of each subcircuit in bowdac_core
+    # instance of each subcircuit in bowdac_core
     lines = statements((ROOT / "cells/bowdac_core.sp").read_text())
-    start, end = subckt_body(lines, "bowdac_core")
-    return {line.split()[-1]: line.split()[0] for line in lines[start + 1:end]}
+    ports, found = instances(lines, "bowdac_core")
+    return ports, {tokens[-1]: (name, tokens[:-1]) for name, tokens in found.items()}
+
+
+def schematic_paths(cell):
+    files = cell.get("schematic", [])
+    return [ROOT / item for item in ([files] if isinstance(files, str) else files)]
 
 
 def netlist(folder):
     config = tomllib.loads((ROOT / "signoff/bowdac.toml").read_text())
-    schematics = {cell["name"]: ROOT / cell["schematic"] for cell in config.get("cell", [])}
+    schematics = {cell["name"]: schematic_paths(cell) for cell in config.get("cell", [])}
     bench = next((item for item in config.get("bench", []) if item.get("name") == "codes"), None)
     if bench is None:
         fail("no codes bench in signoff/bowdac.toml")
-    instances = core_instances()
-    for name in ("array", "shunt"):
-        if name not in bench.get("cell", []) or name not in instances:
-            fail(f"cell {name} is not in the codes bench or in bowdac_core")
+    core_ports, core = core_instances()
+    if "array" not in bench.get("cell", []) or "array" not in core:
+        fail("cell array is not in the codes bench or in bowdac_core")
+    array_path = f"xcore.{core['array'][0]}"
+
+    # the top deck's nets on the core's ports
+    top_nets = codes.core_lines(False)[0].split()[1:-1]
+    if len(top_nets) != len(core_ports):
+        fail(f"the codes deck wires {len(top_nets)} nets to the {len(core_ports)} ports of bowdac_core")
+
     parts = []
-    design = {"caps": []}
+    design = {"caps": [], "cell": array_path + ".xcell{}"}
     for name in bench["cell"]:
-        path = schematics.get(name)
-        if path is None or not path.is_file():
-            fail(f"no schematic for cell {name}")
-        text = path.read_text()
+        paths = schematics.get(name)
+        missing = [str(path) for path in paths or [] if not path.is_file()]
+        if not paths or missing:
+            fail(f"no schematic for cell {name}" + (f" ({', '.join(missing)})" if missing else ""))
+        text = "\n".join("\n".join(statements(path.read_text())) for path in paths) + "\n"
         if name == "array":
             text, design["nodes"] = instrument_array(text)
             design["fingers"] = [int(match) for match in re.findall(r"^xcell\d+ .* pacell n=(\d+)", text, re.M)]
-        elif name in CAP_LABELS:
-            text, probes = instrument_caps(text, name)
-            prefix = f"xcore.{instances[name]}"
-            for probe, node in probes:
-                label = CAP_LABELS[name] + (f" ({probe[2:]})" if len(probes) > 1 else "")
-                design["caps"].append((label, f"i(v.{prefix}.{probe})", f"v({node})"))
-        else:
-            text = "\n".join(statements(text)) + "\n"
+            lines = statements(text)
+            array_ports, _ = instances(lines, "array")
+            for cap in CAP_LABELS:
+                instance, nets = find_instance(lines, "array", cap)
+                text, probes = instrument_caps(text, cap)
+                lines = statements(text)
+                cap_ports, _ = instances(lines, cap)
+                prefix = f"{array_path}.{instance}"
+                for probe, node in probes:
+                    net = outer_net(node, cap_ports, nets, prefix)
+                    net = outer_net(net, array_ports, core["array"][1], array_path)
+                    net = outer_net(net, core_ports, top_nets, "xcore")
+                    label = CAP_LABELS[cap] + (f" ({probe[2:]})" if len(probes) > 1 else "")
+                    design["caps"].append((label, f"i(v.{prefix}.{probe})", f"v({net})"))
         parts.append(f"* {name}\n{text}")
     if len(design.get("fingers", [])) != CODE:
         fail(f"the array holds {len(design.get('fingers', []))} cells, {CODE} expected")
@@ -225,7 +266,7 @@ def save_list(design):
            "v(xload.sb)", "v(xload.sc)"] + [current for _, current, _ in design["caps"]]
     cells = []
     for k in range(CODE):
-        cell = CELL.format(k)
+        cell = design["cell"].format(k)
         cells.append([f"v({cell}.{nodes['tail']})", f"v({cell}.{nodes['mid']})", f"v({cell}.{nodes['gate']})",
                       f"i(v.{cell}.vpb)", f"i(v.{cell}.vpcd)", f"i(v.{cell}.vpcg)", f"i(v.{cell}.vpsw)",
                       f"@n.{cell}.{nodes['switch']}[ids]", f"@n.{cell}.{nodes['cascode']}[ids]"])
