@@ -14,7 +14,10 @@ from bowdac_measure import MeasureError, acpr, linearity, model, rf, testmode, w
 
 F0 = 2.4e9
 CODES = [31, 0, 4, 8, 12, 16, 20, 24, 28]
-CYCLES = 20
+# Run 32 cycles, because at ss_cold the receiver's bias and the narrow drivers take about 13 ns to
+# settle after the clock starts. An 8 ps step limit moves code 31 by 0.03 dB against 4 ps, at 60 % of the CPU.
+CYCLES = 32
+MAX_STEP = "8p"
 WINDOW = 3
 SETTLE_PCT_FS = 0.5
 R_OUT = 50.0
@@ -137,7 +140,7 @@ def deck(code, env, split=False):
         "",
         *core_lines(split),
         "",
-        f".tran 2p {CYCLES / F0:.6e} 0 4p",
+        f".tran 2p {CYCLES / F0:.6e} 0 {MAX_STEP}",
         ".control",
         "run",
         "set wr_singlescale",

@@ -35,7 +35,7 @@ xcode4 code4 in4 vctl 0 sg13g2_buf_1
 
 xdut rfclk code0 code1 code2 code3 code4 test_en test_clk test_rst_n seg0 seg1 seg2 drain force sense vdd vcas 0 bowdac
 
-.tran 1p 1.520833e-08 0 2p
+.tran 1p 1.520833e-08 0 4p
 .control
 run
 set wr_singlescale

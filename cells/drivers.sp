@@ -5,7 +5,7 @@
 * the first inverter by slow. Both stages then slow down alike and their rise
 * and fall errors cancel, so the switch-gate duty cycle holds at the slow
 * corners. A delay capacitor on one stage stretched the gate's high time there.
-.subckt drvcell ck en dr vdd vss n=4 slow=1 nand_ng=1 first_ng=1 second_ng=1
+.subckt drvcell ck en dr vdd vss n=4 slow=1 pull=0.0625 nand_ng=1 first_ng=1 second_ng=1
 * ng gives each stage's fingers as drawn, which set its junction areas
 * nand2, ck on the device next to the output
 xpa nd ck vdd vdd sg13_lv_pmos w={0.08u*n/(slow*slow)} l=0.13u ng={nand_ng}
@@ -15,7 +15,7 @@ xnb stack en vss vss sg13_lv_nmos w={0.08u*n/(slow*slow)} l=0.13u ng={nand_ng}
 
 * first inverter, the delay stage paired with the nand
 xp1 n1 nd vdd vdd sg13_lv_pmos w={0.12u*n/slow} l=0.13u ng={first_ng}
-xn1 n1 nd vss vss sg13_lv_nmos w={0.0625u*n/slow} l=0.13u ng={first_ng}  $ a little over half the pmos, centres the duty cycle at ss_cold
+xn1 n1 nd vss vss sg13_lv_nmos w={pull*1u*n/slow} l=0.13u ng={first_ng}  $ pull, about half the pmos, centres the segment's duty cycle at the slow corners
 
 * second inverter into the cell's final inverter
 xp2 dr n1 vdd vdd sg13_lv_pmos w={0.21u*n} l=0.13u ng={second_ng}
@@ -26,35 +26,35 @@ xn2 dr n1 vss vss sg13_lv_nmos w={0.105u*n} l=0.13u ng={second_ng}
 * hold gate and ck driver, drawn with the drivers on the ck line
 xclktree clk hold ck vdd vss clktree
 
-xdrv0 ck en0 dr0 vdd vss drvcell n=10 slow=1 nand_ng=1 first_ng=1 second_ng=3
-xdrv1 ck en1 dr1 vdd vss drvcell n=10 slow=1 nand_ng=1 first_ng=1 second_ng=3
-xdrv2 ck en2 dr2 vdd vss drvcell n=10 slow=1 nand_ng=1 first_ng=1 second_ng=3
-xdrv3 ck en3 dr3 vdd vss drvcell n=10 slow=1 nand_ng=1 first_ng=1 second_ng=3
-xdrv4 ck en4 dr4 vdd vss drvcell n=10 slow=1 nand_ng=1 first_ng=1 second_ng=3
-xdrv5 ck en5 dr5 vdd vss drvcell n=10 slow=1 nand_ng=1 first_ng=1 second_ng=3
-xdrv6 ck en6 dr6 vdd vss drvcell n=10 slow=1 nand_ng=1 first_ng=1 second_ng=3
-xdrv7 ck en7 dr7 vdd vss drvcell n=10 slow=1 nand_ng=1 first_ng=1 second_ng=3
-xdrv8 ck en8 dr8 vdd vss drvcell n=15 slow=1.425 nand_ng=1 first_ng=1 second_ng=2
-xdrv9 ck en9 dr9 vdd vss drvcell n=15 slow=1.425 nand_ng=1 first_ng=1 second_ng=2
-xdrv10 ck en10 dr10 vdd vss drvcell n=15 slow=1.425 nand_ng=1 first_ng=1 second_ng=2
-xdrv11 ck en11 dr11 vdd vss drvcell n=15 slow=1.425 nand_ng=1 first_ng=1 second_ng=2
-xdrv12 ck en12 dr12 vdd vss drvcell n=15 slow=1.425 nand_ng=1 first_ng=1 second_ng=2
-xdrv13 ck en13 dr13 vdd vss drvcell n=15 slow=1.425 nand_ng=1 first_ng=1 second_ng=2
-xdrv14 ck en14 dr14 vdd vss drvcell n=15 slow=1.425 nand_ng=1 first_ng=1 second_ng=2
-xdrv15 ck en15 dr15 vdd vss drvcell n=15 slow=1.425 nand_ng=1 first_ng=1 second_ng=2
-xdrv16 ck en16 dr16 vdd vss drvcell n=19 slow=1.5 nand_ng=1 first_ng=1 second_ng=4
-xdrv17 ck en17 dr17 vdd vss drvcell n=19 slow=1.5 nand_ng=1 first_ng=1 second_ng=4
-xdrv18 ck en18 dr18 vdd vss drvcell n=19 slow=1.5 nand_ng=1 first_ng=1 second_ng=4
-xdrv19 ck en19 dr19 vdd vss drvcell n=19 slow=1.5 nand_ng=1 first_ng=1 second_ng=4
-xdrv20 ck en20 dr20 vdd vss drvcell n=19 slow=1.5 nand_ng=1 first_ng=1 second_ng=4
-xdrv21 ck en21 dr21 vdd vss drvcell n=19 slow=1.5 nand_ng=1 first_ng=1 second_ng=4
-xdrv22 ck en22 dr22 vdd vss drvcell n=19 slow=1.5 nand_ng=1 first_ng=1 second_ng=4
-xdrv23 ck en23 dr23 vdd vss drvcell n=19 slow=1.5 nand_ng=1 first_ng=1 second_ng=4
-xdrv24 ck en24 dr24 vdd vss drvcell n=36 slow=1.5 nand_ng=2 first_ng=2 second_ng=6
-xdrv25 ck en25 dr25 vdd vss drvcell n=36 slow=1.5 nand_ng=2 first_ng=2 second_ng=6
-xdrv26 ck en26 dr26 vdd vss drvcell n=36 slow=1.5 nand_ng=2 first_ng=2 second_ng=6
-xdrv27 ck en27 dr27 vdd vss drvcell n=36 slow=1.5 nand_ng=2 first_ng=2 second_ng=6
-xdrv28 ck en28 dr28 vdd vss drvcell n=36 slow=1.5 nand_ng=2 first_ng=2 second_ng=6
-xdrv29 ck en29 dr29 vdd vss drvcell n=36 slow=1.5 nand_ng=2 first_ng=2 second_ng=6
-xdrv30 ck en30 dr30 vdd vss drvcell n=36 slow=1.5 nand_ng=2 first_ng=2 second_ng=6
+xdrv0 ck en0 dr0 vdd vss drvcell n=10 slow=1 pull=0.053 nand_ng=1 first_ng=1 second_ng=3
+xdrv1 ck en1 dr1 vdd vss drvcell n=10 slow=1 pull=0.053 nand_ng=1 first_ng=1 second_ng=3
+xdrv2 ck en2 dr2 vdd vss drvcell n=10 slow=1 pull=0.053 nand_ng=1 first_ng=1 second_ng=3
+xdrv3 ck en3 dr3 vdd vss drvcell n=10 slow=1 pull=0.053 nand_ng=1 first_ng=1 second_ng=3
+xdrv4 ck en4 dr4 vdd vss drvcell n=10 slow=1 pull=0.053 nand_ng=1 first_ng=1 second_ng=3
+xdrv5 ck en5 dr5 vdd vss drvcell n=10 slow=1 pull=0.053 nand_ng=1 first_ng=1 second_ng=3
+xdrv6 ck en6 dr6 vdd vss drvcell n=10 slow=1 pull=0.053 nand_ng=1 first_ng=1 second_ng=3
+xdrv7 ck en7 dr7 vdd vss drvcell n=10 slow=1 pull=0.053 nand_ng=1 first_ng=1 second_ng=3
+xdrv8 ck en8 dr8 vdd vss drvcell n=15 slow=1.45 pull=0.0544 nand_ng=1 first_ng=1 second_ng=2
+xdrv9 ck en9 dr9 vdd vss drvcell n=15 slow=1.45 pull=0.0544 nand_ng=1 first_ng=1 second_ng=2
+xdrv10 ck en10 dr10 vdd vss drvcell n=15 slow=1.45 pull=0.0544 nand_ng=1 first_ng=1 second_ng=2
+xdrv11 ck en11 dr11 vdd vss drvcell n=15 slow=1.45 pull=0.0544 nand_ng=1 first_ng=1 second_ng=2
+xdrv12 ck en12 dr12 vdd vss drvcell n=15 slow=1.45 pull=0.0544 nand_ng=1 first_ng=1 second_ng=2
+xdrv13 ck en13 dr13 vdd vss drvcell n=15 slow=1.45 pull=0.0544 nand_ng=1 first_ng=1 second_ng=2
+xdrv14 ck en14 dr14 vdd vss drvcell n=15 slow=1.45 pull=0.0544 nand_ng=1 first_ng=1 second_ng=2
+xdrv15 ck en15 dr15 vdd vss drvcell n=15 slow=1.45 pull=0.0544 nand_ng=1 first_ng=1 second_ng=2
+xdrv16 ck en16 dr16 vdd vss drvcell n=19 slow=1.67 pull=0.0535 nand_ng=1 first_ng=1 second_ng=4
+xdrv17 ck en17 dr17 vdd vss drvcell n=19 slow=1.67 pull=0.0535 nand_ng=1 first_ng=1 second_ng=4
+xdrv18 ck en18 dr18 vdd vss drvcell n=19 slow=1.67 pull=0.0535 nand_ng=1 first_ng=1 second_ng=4
+xdrv19 ck en19 dr19 vdd vss drvcell n=19 slow=1.67 pull=0.0535 nand_ng=1 first_ng=1 second_ng=4
+xdrv20 ck en20 dr20 vdd vss drvcell n=19 slow=1.67 pull=0.0535 nand_ng=1 first_ng=1 second_ng=4
+xdrv21 ck en21 dr21 vdd vss drvcell n=19 slow=1.67 pull=0.0535 nand_ng=1 first_ng=1 second_ng=4
+xdrv22 ck en22 dr22 vdd vss drvcell n=19 slow=1.67 pull=0.0535 nand_ng=1 first_ng=1 second_ng=4
+xdrv23 ck en23 dr23 vdd vss drvcell n=19 slow=1.67 pull=0.0535 nand_ng=1 first_ng=1 second_ng=4
+xdrv24 ck en24 dr24 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
+xdrv25 ck en25 dr25 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
+xdrv26 ck en26 dr26 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
+xdrv27 ck en27 dr27 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
+xdrv28 ck en28 dr28 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
+xdrv29 ck en29 dr29 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
+xdrv30 ck en30 dr30 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
 .ends drivers

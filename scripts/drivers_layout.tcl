@@ -1,11 +1,11 @@
 # Bowdac cell drivers layout
 
-# Set the fingers and the clock-offset narrowing of each segment's drivers
+# Set the fingers, the clock-offset narrowing and the first inverter's pull-down of each segment's drivers
 set segments {
-    1 {fingers 10 slow 1 count 8}
-    2 {fingers 15 slow 1.425 count 8}
-    3 {fingers 19 slow 1.5 count 8}
-    4 {fingers 36 slow 1.5 count 7}
+    1 {fingers 10 slow 1 pull 0.053 count 8}
+    2 {fingers 15 slow 1.45 pull 0.0544 count 8}
+    3 {fingers 19 slow 1.67 pull 0.0535 count 8}
+    4 {fingers 36 slow 2.07 pull 0.0581 count 7}
 }
 set length 0.13
 set pitch 0.51
@@ -295,12 +295,12 @@ proc build_block {name width rows pairs tracks exit} {
 }
 
 # Give the nets of one driver: nand2, then the delay inverter and the output inverter
-proc driver_pairs {n slow} {
+proc driver_pairs {n slow pull} {
     set nand [expr {0.08 * $n / ($slow * $slow)}]
     return [list \
         [dict create wp $nand wn $nand feed {line ck} p {even vdd odd nd} n {even stack odd nd}] \
         [dict create wp $nand wn $nand feed {edge en} p {even nd odd vdd} n {even stack odd vss}] \
-        [dict create wp [expr {0.12 * $n / $slow}] wn [expr {0.0625 * $n / $slow}] feed {ptrack nd} \
+        [dict create wp [expr {0.12 * $n / $slow}] wn [expr {$pull * $n / $slow}] feed {ptrack nd} \
             p {even n1 odd vdd} n {even n1 odd vss}] \
         [dict create wp [expr {0.21 * $n}] wn [expr {0.105 * $n}] feed {ptrack n1} \
             p {even dr odd vdd} n {even dr odd vss}]]
@@ -328,7 +328,7 @@ dict for {segment info} $segments {
     dict with info {}
     set index [lsearch -index 0 -integer $cells $first]
     set width [lindex $cells $index 4]
-    set master($segment) [build_block drivers_segment$segment $width $rows [driver_pairs $fingers $slow] \
+    set master($segment) [build_block drivers_segment$segment $width $rows [driver_pairs $fingers $slow $pull] \
         {p {nd n1} n {stack} out {dr}} edge]
     for {set k $first} {$k < $first + $count} {incr k} {
         set segment_of($k) $segment
