@@ -259,7 +259,7 @@ def model_figures(results, folder, corner):
     table = dict(zip(simulated, at_codes))
     ramp = dict(zip(RAMP_CODES, model.run(params_path, RAMP_CODES, folder, "model_ramp")))
     write_table(folder / "codes_table.csv", results, table,
-                f"codes testbench at {corner}: transistors (array extracted) and the fitted model")
+                f"codes testbench at {corner}: transistors (core extracted) and the fitted model")
     model_lines = ["# model output by code at " + corner, "code,amplitude_v,phase_deg"]
     model_lines += [f"{code},{abs(value):.6g},{np.degrees(np.angle(value)):.4f}" for code, value in ramp.items()]
     (folder / "model_table.csv").write_text("\n".join(model_lines) + "\n")

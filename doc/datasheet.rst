@@ -14,12 +14,13 @@ Design
 
 .. code-block:: text
 
-    rfclk (50 ohm) -> clkrx -> clktree ----------> drivers x31 -> array (31 cells) --> drain -> off-chip load -> 50 ohm
-                      self-biased  hold gate         AND + taper   final inverter,       |
-                      inverter       ^                  ^          lv switch, hv cascode, +-- shunt (cap_cmim)
-                                     |                  | en[30:0] rppd ballast           +-- testgate -> force, sense
-    code[4:0] -------------------> ctrl (decoder, sequencer)
-    test_en, test_clk, test_rst_n ->  hold, tg_en, seg[2:0]                                   vcas -> vcasdec
+                      drawn leaf clkrx    drawn leaf drivers                  drawn leaf array
+    rfclk (50 ohm) -> clkrx ----------> clktree --ck--> drivers x31 -----> 31 cells -------------> drain -> off-chip load -> 50 ohm
+                      self-biased       hold gate,      NAND2 and two      final inverter (vdrv),  |
+                      inverter          ck driver       inverters a cell   lv switch, hv cascode,  +-- shunt (cap_cmim)
+                                           ^               ^ en[30:0]      rppd ballast            +-- testgate -> force, sense
+    code[4:0] ------------------------> ctrl (decoder, sequencer)                                  vcas -> vcasdec
+    test_en, test_clk, test_rst_n --->   hold, tg_en, seg[2:0]
 
 The code turns on a thermometer-coded set of the 31 cells, in segments of 8,
 8, 8 and 7 cells. Each cell is an lv switch under an hv cascode on ``vcas``,
@@ -34,14 +35,19 @@ which keeps the output phase within a few degrees over the codes.
 
 The clock is received from 50 ohm by a self-biased inverter, gated by
 ``hold`` and fanned out to a NAND2 and a two-inverter taper per cell. The
-switch gate is high for 48 to 49 % of the period at every corner.
+switch gate is high for 47.9 to 51.2 % of the period at every corner.
 
-The array is drawn in Magic from the kit's device generators, with the cells
-of the four segments interleaved along a 10 um TopMetal1 drain bus. Every
-figure marked "extracted" below comes from the extracted array with every
-other block as its schematic.
+The core is drawn as three leaves in Magic from the kit's device generators,
+each checked for DRC and LVS and extracted on its own: the receiver, the
+drivers with the clock tree, and the array with the shunt, the test gates and
+the vcas decoupling. The array's cells of the four segments are interleaved
+along a 10 um TopMetal1 drain bus, and each driver sits beside the cell it
+feeds, in a strip above and a strip below the array. Every figure marked
+"extracted" below comes from the whole core with all three leaves extracted.
+The leaves are shown below in their planned places. They are not yet joined
+into one layout, so the short wires between them are not extracted.
 
-.. image:: plots/array_layout.png
+.. image:: plots/core_layout.png
    :width: 100 %
 
 Pins
@@ -183,12 +189,14 @@ to none at once.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit 8c362bf (``signoff run
-signoff/bowdac.toml`` in ``.ci/run``), unless it names ``make ramp``. Min
+Every figure below comes from the CI run of commit eb2b41a (``signoff run``
+on each configuration in ``.ci/run``), unless it names ``make ramp``. Min
 and max are taken over the four corners of the table below, and typ is the
 tt corner. The source column says what was simulated. "Extracted" means the
-whole core with the extracted array and every other block as its schematic,
-and "model" the real-number model fitted at each corner.
+whole core with its three drawn leaves extracted, "extracted leaf" one leaf
+alone in its own configuration, and "model" the real-number model fitted at
+each corner. The test-mode and code-step testbenches also simulate ``ctrl``
+as its synthesised netlist of standard cells, which is not extracted.
 
 .. list-table::
    :header-rows: 1
@@ -224,16 +232,16 @@ and "model" the real-number model fitted at each corner.
      - Source
    * - Output power
      - code 31, 50 ohm
-     - 6.70
+     - 6.18
      - 10.33
-     - 12.53
+     - 12.52
      - dBm
      - at least 9.5
      - extracted
    * - Drain efficiency
      - code 31
-     - 26.5
-     - 35.5
+     - 25.6
+     - 35.4
      - 41.6
      - %
      - at least 30
@@ -241,38 +249,38 @@ and "model" the real-number model fitted at each corner.
    * - Drain efficiency
      - code 16
      - 11.6
-     - 18.1
-     - 25.2
+     - 18.2
+     - 25.3
      - %
      - at least 20 (stretch)
      - extracted
    * - Amplitude deviation from the line through zero and full scale
      - codes 0, 4, 8 to 28, 31
-     - 3.27
-     - 3.27
-     - 8.19
+     - 3.15
+     - 3.15
+     - 8.25
      - % of full scale
      - at most 4
      - extracted
    * - Amplitude deviation, every code
      - tt, ``make ramp``
      -
-     - 3.27
+     - 3.15
      -
      - % of full scale
      -
      - extracted
    * - Output phase spread
      - codes 4 to 31
-     - 5.0
-     - 5.0
-     - 10.7
+     - 5.9
+     - 5.9
+     - 11.1
      - degrees
      - at most 12
      - extracted
    * - Smallest code step over its ideal size
      - codes 0, 4, 8 to 28, 31
-     - 0.65
+     - 0.63
      - 0.85
      - 0.85
      -
@@ -289,16 +297,24 @@ and "model" the real-number model fitted at each corner.
    * - Driver and clock power
      - code 31
      -
-     - 11.69
+     - 11.80
      -
      - mW
      - at most 12
      - extracted
+   * - Driver power, drivers and clock tree alone
+     - code 31, ``drive``
+     -
+     - 5.62
+     -
+     - mW
+     - at most 12
+     - extracted leaf
    * - Switch-gate duty cycle
      - code 31
-     - 47.8
-     - 48.7
-     - 48.7
+     - 47.9
+     - 49.2
+     - 51.2
      - %
      - 47 to 53
      - extracted
@@ -312,33 +328,57 @@ and "model" the real-number model fitted at each corner.
      - extracted
    * - Test-mode segment conductance against its design ratio
      - worst of 12 mismatch samples
-     - 0.50
-     - 0.69
-     - 1.01
+     - 0.42
+     - 0.64
+     - 0.96
      - %
      - at most 5
      - extracted
+   * - Segment conductance of the array alone
+     - worst of 12 mismatch samples
+     - 0.44
+     - 0.60
+     - 0.93
+     - %
+     - at most 5
+     - extracted leaf
    * - Receiver phase margin
-     -
-     - 67.6
-     - 70.2
-     - 83.1
+     - in the core
+     - 65.0
+     - 68.0
+     - 81.2
      - degrees
      - at least 45
      - extracted
    * - Receiver start-up
-     - supply ramp to full swing
-     - 87.5
-     - 87.5
-     - 93.3
+     - in the core, supply ramp to full swing
+     - 88.8
+     - 88.8
+     - 94.6
      - ns
      - at most 1000
      - extracted
+   * - Receiver phase margin
+     - receiver alone, clock-tree input as load
+     - 68.1
+     - 70.6
+     - 83.1
+     - degrees
+     - at least 45
+     - extracted leaf
+   * - Receiver start-up
+     - receiver alone, supply ramp to full swing
+     - 89.2
+     - 89.2
+     - 95.8
+     - ns
+     - at most 1000
+     - extracted leaf
    * - Drain peak
      - every code
-     - 1.25
-     - 1.75
-     - 2.21
+     - 1.21
+     - 1.74
+     - 2.19
      - V
      - at most 3.3
      - extracted
@@ -352,9 +392,9 @@ and "model" the real-number model fitted at each corner.
      - extracted
    * - vcas ripple
      - peak to peak
-     - 31
-     - 39
-     - 49
+     - 29
+     - 36
+     - 43
      - mV
      - at most 100
      - extracted
@@ -368,36 +408,82 @@ and "model" the real-number model fitted at each corner.
      - extracted
    * - ACPR
      - 16 MHz OFDM-like, 8.1 dB PAPR
-     - -37.0
-     - -37.0
-     - -31.6
+     - -36.4
+     - -36.4
+     - -33.3
      - dBc
      - at most -25
      - model
    * - Model against transistors
      - fundamental amplitude, every simulated code
-     - 0.41
-     - 0.41
-     - 0.67
+     - 0.43
+     - 0.43
+     - 0.72
      - % of full scale
      - at most 3
      - model and extracted
    * - Model against transistors, every code
      - tt, ``make ramp``
      -
-     - 0.45
+     - 0.44
      -
      - % of full scale
      -
      - model and extracted
 
 Note that the output power and drain efficiency at code 31 miss their limits
-at ss_hot (6.70 dBm, 26.5 %) and ss_cold (7.88 dBm), and the amplitude
-deviation misses at ss_hot (8.19 %), ss_cold (6.11 %) and ff_cold (7.77 %).
-The switch's strength moves with process and temperature, and one fixed set
-of segment widths cannot keep the curve straight at both ends of the range.
-A fast, hot die at vdd 1.32 V and vpa 0.88 V keeps the lv switch drain at
-1.11 V and the drain at 1.99 V.
+at ss_hot (6.18 dBm, 25.6 %) and the output power at ss_cold (7.55 dBm), and
+the amplitude deviation misses at ss_hot (6.24 %), ss_cold (5.04 %) and
+ff_cold (8.25 %). The switch's strength moves with process and temperature,
+and one fixed set of segment widths cannot keep the curve straight at both
+ends of the range. A fast, hot die at vdd 1.32 V and vpa 0.88 V keeps the lv
+switch drain at 1.11 V and the drain at 1.98 V.
+
+Driver and clock power by block
+-------------------------------
+
+The table gives the power that each block draws from ``vdd`` at code 31 at
+tt, on the extracted core. It comes from ``make power``, which runs the codes
+testbench's deck with the three leaves on supplies of their own, at codes 0,
+8, 16, 24 and 31 (table in ``doc/power_tt.csv``). The clock tree's figure is
+the drivers' supply at code 0, where every NAND holds its output and only the
+ck line switches. Each segment's figure is the rise from the code below it.
+The total equals the codes testbench's ``driver_mw``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Block
+     - Power, mW
+   * - clkrx
+     - 0.25
+   * - Clock tree and ck line
+     - 0.80
+   * - Segment 1 drivers
+     - 0.98
+   * - Segment 2 drivers
+     - 1.16
+   * - Segment 3 drivers
+     - 1.36
+   * - Segment 4 drivers
+     - 1.93
+   * - Segment 1 final inverters
+     - 0.73
+   * - Segment 2 final inverters
+     - 1.06
+   * - Segment 3 final inverters
+     - 1.34
+   * - Segment 4 final inverters
+     - 2.19
+   * - Total, at most 12
+     - 11.80
+
+The ck line was planned at 676 um, about 135 fF at 0.2 fF/um, and extracts at
+94.5 fF, against the 60 fF that the schematic carried before it was drawn. The
+drawn drivers alone, with ck fed from standard cells and the array's final
+inverters as their load, draw 5.62 mW at tt (``drive`` testbench of
+``signoff/drivers.toml``).
 
 Real-number model
 -----------------
@@ -421,7 +507,7 @@ reads its parameters from a file (``bowdac_model.params``, one ``name value``
 a line) and refuses a file with a name missing, repeated or unknown.
 
 The codes testbench fits the parameters at each corner to its own sweep of
-codes 0, 4, 8 to 28 and 31 on the extracted array, writes the file, and runs
+codes 0, 4, 8 to 28 and 31 on the extracted core, writes the file, and runs
 the model in Icarus over the same codes. The fit has 9 free parameters
 against 16 numbers in the table (amplitude and phase at the eight codes that
 have an output). They are V_0, phi_0, one on conductance per finger, the
@@ -439,28 +525,28 @@ device values, and they differ strongly between corners.
      - ACPR (dBc)
      - Largest phase difference (degrees)
    * - tt
-     - 0.41
-     - -37.0
+     - 0.43
+     - -36.4
      - 2.3
    * - ss_hot
-     - 0.66
-     - -31.6
-     - 0.9
+     - 0.72
+     - -33.9
+     - 1.2
    * - ss_cold
-     - 0.59
-     - -32.2
-     - 3.1
+     - 0.54
+     - -33.3
+     - 3.3
    * - ff_cold
-     - 0.67
-     - -35.5
-     - 1.8
+     - 0.62
+     - -35.0
+     - 1.9
 
 Agreement and ACPR are the codes testbench's figures in the CI run above. The
 phase differences were read from the same run's tables (``codes_table.csv``
 in each corner's folder) and are not a figure of the testbench. The full ramp
 at tt (``make ramp``, table in ``doc/ramp_tt.csv``) compares the model,
-fitted to the nine CI codes alone, with all 32 codes of the extracted array,
-and agrees within 0.45 % of full scale.
+fitted to the nine CI codes alone, with all 32 codes of the extracted core,
+and agrees within 0.44 % of full scale.
 
 The ACPR run quantises a 16 MHz OFDM-like signal with 8.1 dB PAPR (QPSK on
 50 subcarriers at 312.5 kHz, clipped and filtered, seed 1) to codes at
@@ -516,7 +602,7 @@ conductance, together with the wrap and the clears on ``test_rst_n`` and
 Plots
 -----
 
-Amplitude and phase against code at the four corners, the extracted array
+Amplitude and phase against code at the four corners, the extracted core
 (markers) beside the model fitted at each corner (lines), and the full ramp at
 tt:
 
@@ -532,5 +618,5 @@ with the main and adjacent channels shaded:
 .. image:: plots/acpr_spectrum.png
 
 Every plot is drawn by ``scripts/plots.py`` (``make plots``) from the
-folders of the CI run named in the tables above and from the ramp table, and
-each says so in its footer.
+folders of the CI run named in the tables above, from the ramp table and from
+the drawn leaves, and each says so in its footer.

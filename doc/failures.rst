@@ -89,6 +89,8 @@ With 12 cycles a code run, code 31 at ss_cold still drifted by 0.95 % of full
 scale between the last two three-cycle windows, and the codes testbench
 refused it. The receiver's bias network (0.22 pF and 20 kohm, 4.4 ns) is the
 slowest element. The runs were set to 20 cycles, about 50 s of CPU a code.
+The drawn drivers later needed 32 cycles (see "Wire load on the narrow
+drivers").
 
 Test-mode reading with no segment on
 ------------------------------------
@@ -737,3 +739,165 @@ The middle nodes themselves account for 2.76 and 2.79 mW, about 2.3 pF swung
 by 1 V in every cycle. Note that the hard turn-on of the drain therefore costs
 2.9 mW at tt and 3.3 mW at ss_hot in all, and that conduction at ss_hot is
 lost mostly in the cascode (2.73 mW), ahead of the switch (2.01 mW).
+
+Drawing the receiver, the drivers and the decoupling
+----------------------------------------------------
+
+These failures were met while the remaining leaves were drawn with their Magic
+scripts. Each was found by ``signoff run`` on the leaf's own configuration.
+
+- The n-well taps of ``clkrx`` and of the drivers' rails sat 0.2 um from the
+  well edge (NW.e). Every tap is now inset 0.3 um from the well and from the
+  block's ends.
+- The rppd generator already places via1 and metal2 on the resistor's
+  contacts, and a second, offset via1 merged with them into a cut that was not
+  square (V1.a). The via stacks at the feedback resistor's ends start at
+  metal2.
+- Contacts of driver fingers under about 0.45 um left metal1 below its least
+  area (M1.d). Every contact has a metal1 pad.
+- Via1 cuts over the drivers' taps landed 5 nm from the contact's edge (V1.c),
+  and via2 on the source straps came too close to the taps' vias (M2.b,
+  V2.b). The vias are inset 0.1 um, and the straps join a continuous metal2
+  under each rail.
+- The generator rounds a finger's width to 10 nm, so a driver of 0.395 um
+  fingers was drawn 1.05 % wide and LVS refused it. The drivers' fingers are
+  now split on the 10 nm grid, which gives each stage the ng that
+  ``cells/drivers.sp`` now carries.
+- The MOS capacitor of the vcas decoupling and the test gates had no
+  substrate tap within 20 um (LU.b, 11 errors). A p+ tap runs along every vss
+  bar of the capacitor and under the test gates.
+- A 100 um by 100 um cap_cmim cannot be drawn: the generator stops at 30 um
+  and the kit allows 5625 um2 for one MIM (MIM.g). The 15 pF is now 16 units
+  of 25 um by 25 um (15.06 pF in the kit's model against 15.02 pF).
+
+MOS decoupling merged into one device
+-------------------------------------
+
+The first merged netlist wrote the 2000 drawn fingers of the vcas MOS
+capacitor as one device with ng = 2000. The kit's PSP model raises the gate
+resistance with ng at a fixed total width, so the extracted leaf showed 24 pF
+at 2.4 GHz against 106 pF on the schematic. In an AC run of the capacitor
+alone its series resistance was 35 ohm with ng = 2000, 0.18 ohm with ng = 10
+and m = 200, and 0.026 ohm with ng = 1 and m = 2000. ``merge_fingers.py`` now
+writes a device whose drain and source share a net as single fingers with
+``m``. The same fix removed a doubled diffusion area on such devices.
+
+Receiver fault on the schematic alone
+-------------------------------------
+
+The planted receiver fault first patched ``cells/clkrx.sp`` alone. Once the
+core simulated the extracted receiver, that patch changed nothing that was
+simulated, and the fault could no longer be caught on the start-up row. The
+patch now moves the feedback resistor to vss in the schematic and in the
+layout script alike, so the faulty receiver still passes LVS, and it is
+caught by ``receiver_startup`` in ``signoff/clkrx.toml``.
+
+Clock line across the array
+---------------------------
+
+The ck line was planned to cross between the two driver strips at the middle
+of the array. It cannot: the array's vss rails run on every metal from metal2
+to TopMetal2 across its whole width, and the only free column is at its left
+end, between the cells and the vdrv strap. The clock tree therefore sits near
+the middle of the lower strip, and ck runs both ways along both strips and
+crosses on metal5 at x = -158 um. The drawn line is 676 um long, planned at
+about 135 fF from 0.2 fF/um. The extracted line has 94.5 fF (35.7 fF to vdd,
+33.4 fF to vss, the rest to the drivers' own nets), 34.5 fF more than the
+schematic's 60 fF estimate, or about 0.12 mW at tt. Only capacitance is
+extracted, so the line's resistance and the skew along it are not simulated.
+
+Wire load on the narrow drivers
+-------------------------------
+
+With the drivers drawn at their schematic sizes, the codes testbench on the
+extracted core gave a phase spread of 19.4 degrees at tt, against 5.0 with the
+schematic drivers, a switch-gate duty cycle of 47.4 % and 12.07 mW of driver
+power (``signoff sim signoff/bowdac.toml codes --corner tt``, 20 cycles a
+code). The cause is the drawn wiring. Each driver's NAND output, first
+inverter output and ``dr`` net carry 3.3 to 4.9, 3.4 to 5.8 and 4.1 to 8.1 fF,
+about the same in every segment, while the devices scale from 10 to 36
+fingers. Segment 1 therefore slowed most. At code 31 its switch gate now rose
+44 ps later than on the schematic and segment 4's only 12 ps later, so
+segments 2, 3 and 4 followed segment 1 by 15, 10 and -14 ps instead of 21, 23
+and 17 ps.
+
+The segment offsets were restored by narrowing more. ``slow`` is now 1.45,
+1.67 and 2.07 for segments 2 to 4 (from 1.425, 1.5 and 1.5), which also saves
+driver power. The first inverter's pull-down (``pull``) became a parameter of
+each segment, 0.053, 0.0544, 0.0535 and 0.0581 um a finger (from 0.0625 for
+all), which centres each segment's duty cycle at the slow corners. Both were
+set by code-31 scratch runs of the codes testbench's deck at the four
+corners, with the drivers redrawn and extracted for each trial. The codes
+testbench then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Phase spread, degrees
+     - 5.9
+     - 9.2
+     - 10.6
+     - 11.1
+   * - Switch-gate duty cycle, farthest from 50 %
+     - 49.2
+     - 47.9
+     - 51.2
+     - 48.7
+   * - Driver and clock power, mW
+     - 11.80
+     - 8.39
+     - 8.47
+     - 14.77
+
+A first set with segment 2 at 1.5 left the phase spread at 11.8 degrees at
+ss_cold, and one with the old pull-down of 0.0625 put segments 2 and 3 at 40
+and 38 % duty at ss_cold.
+
+Code 31 then no longer settled at ss_cold. After the clock starts, the
+receiver's bias and the clock tree's duty cycle drift for about 10 ns, and
+the narrowed drivers, whose segment-4 NAND and first inverter no longer swing
+rail to rail at ss_cold, amplify the drift. Code 31 changed by 2.25 % of full
+scale between the last two windows of a 20-cycle run, and the codes
+testbench refused it. The drift falls with a time constant of about 2.7 ns,
+to 0.49 % after 30 cycles and 0.36 % after 32 in a 40-cycle scratch run. Two
+scratch runs ruled out other causes: with ``vcas`` held by an ideal bench
+source the drift was unchanged, and with the receiver's feedback resistor
+halved it fell only to 1.84 %. A third run, in which an ideal pulse source
+replaced the receiver inside the core, did not give a usable result (the
+array's operating point needed gmin stepping and the output stayed near
+0.13 V), so it shows nothing. The codes testbench now runs 32 cycles. An
+8 ps step limit, against 4 ps before, moved code 31 at tt by 0.03 dB and
+its phase by 2.1 degrees, and keeps a code run near its former CPU time (47
+to 63 s).
+
+CI time
+-------
+
+A later machine may have two cores, where CI must finish within 120 minutes,
+so CI's CPU time must stay under about 150 minutes. ``.ci/run`` now prints
+it. Before this revision's changes the test-mode testbench took 163 s of CPU
+a sample (tt, ``signoff sim``) and the code-step testbench 370 s, against 48
+test-mode samples in a CI run. Three changes came first:
+
+- The test-mode testbench runs at reltol 1e-3 instead of 1e-4. Its readings
+  at tt agree within 0.1 uV, and a sample takes 68 s (scratch run of the
+  testbench's deck on one core).
+- The code-step testbench limits its step to 4 ps instead of 2 ps. It gave
+  the same 4 cycles and a drain peak of 1.910 V against 1.914 V, in 200 s.
+  An 8 ps limit (136 s) lowered the drain peak to 1.897 V and was not kept.
+- The codes testbench runs 32 cycles at an 8 ps step limit, about the CPU of
+  its former 20 cycles at 4 ps (see "Wire load on the narrow drivers").
+
+The CI run of commit eb2b41a still took 153 minutes of CPU time (1523 s of
+wall time on 8 cores). Its codes testbench simulations took 3487 s of CPU,
+1811 s of them in the rerun of the planted model fault at four corners. The
+test-mode testbench's print step of 0.1 ns was also its largest time step,
+because ngspice takes the smaller of the print step and a fiftieth of the run
+when no step limit is given. With a 0.5 ns print step a sample takes 49 s
+instead of 68 s and reads every segment within 0.1 uV of the shorter step,
+which saves about 15 minutes of CPU over the 48 samples.

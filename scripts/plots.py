@@ -107,7 +107,7 @@ def amplitude_phase(run, ramp, folder):
     bottom.set_ylabel("Phase from code 31 (deg)")
     bottom.set_xlabel("Code")
     bottom.grid(alpha=0.3)
-    stamp(figure, f"{run} (codes testbench, array extracted; lines are the fitted model)")
+    stamp(figure, f"{run} (codes testbench, core extracted; lines are the fitted model)")
     figure.tight_layout()
     figure.savefig(folder / "amplitude_phase.png", dpi=110)
 
@@ -119,7 +119,7 @@ def efficiency(run, folder):
         shown = table["code"] > 0
         pout_mw = 1e3 * table["amplitude_v"][shown] ** 2 / (2 * R_OUT)
         axes.plot(table["code"][shown], 100 * pout_mw / table["supply_mw"][shown], "o-", color=COLOURS[corner], label=corner)
-    finish(figure, axes, "Code", "Drain efficiency (%)", f"{run} (codes testbench, array extracted)",
+    finish(figure, axes, "Code", "Drain efficiency (%)", f"{run} (codes testbench, core extracted)",
            folder / "efficiency.png")
 
 
