@@ -1,5 +1,7 @@
 # Bowdac switch array layout
 
+source scripts/layout_common.tcl
+
 # Set the unit finger in um, and the fingers and cells of each segment
 set unit {
     pmos_w 0.20 pmos_l 0.13
@@ -42,17 +44,6 @@ set vdrv_width 1.6
 set vcas_width 1.6
 set strap_width 5.0
 set gap 1.2
-
-# Snap to the 5 nm grid and give Magic microns
-proc um {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Paint a box of one or more layers
-proc rect {layers x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    foreach layer $layers { paint $layer }
-}
 
 # Create a device from the kit's generator and read its geometry
 proc device {type args} {
@@ -293,17 +284,6 @@ proc build_decoupling_row {} {
 proc at {point x y0 flip} {
     lassign $point px py
     return [list [expr {$x + $px}] [expr {$flip ? $y0 - $py : $y0 + $py}]]
-}
-
-# Label a net on a small piece of metal of the top cell, as a port when given its index
-proc pin {name layer point {index 0}} {
-    lassign $point x y
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    if {$index} {
-        select area label
-        port make $index
-    }
 }
 
 # Draw one cell for each segment
@@ -566,20 +546,6 @@ foreach item [lsort -integer -index 0 $dr_pins] {
 puts $output [format "# rows span %.3f um from x = %.3f, outer edges at y = 0 and %.3f um" $span [expr {-$span / 2}] [expr {2 * $height}]]
 close $output
 
-# Write the GDS and add EXTBlock over the rppd bodies, which Magic leaves out
-puts "array: writing build/array/array.gds"
-file mkdir build/array
-gds write build/array/array_magic.gds
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-psd = db.Region(top.begin_shapes_rec(layout.layer(14, 0)))
-body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-top.shapes(layout.layer(111, 0)).insert(psd.merged().interacting(body))
-layout.write(sys.argv[2])
-} build/array/array_magic.gds build/array/array.gds
+# Write the GDS
+write_gds array
 quit -noprompt

@@ -1,5 +1,7 @@
 # Bowdac clock receiver layout
 
+source scripts/layout_common.tcl
+
 # Set the device sizes in um, as in cells/clkrx.sp
 set sizes {
     xn1 {sg13_lv_nmos 1.5} xp1 {sg13_lv_pmos 3.0}
@@ -15,17 +17,6 @@ set rail_width 1.0
 set stage_pitch 2.0
 set gate_gap 1.0
 set well_margin 1.0
-
-# Snap to the 5 nm grid and give Magic microns
-proc um {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Paint a box of one or more layers
-proc rect {layers x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    foreach layer $layers { paint $layer }
-}
 
 # Read the centre of a label of the loaded cell
 proc spot {name} {
@@ -72,17 +63,6 @@ proc stack {point bottom top} {
     }
     for {set k $bottom} {$k < $top} {incr k} {
         rect via$k [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
-}
-
-# Label a net on a small piece of metal of the top cell, as a port when given its index
-proc pin {name layer point {index 0}} {
-    lassign $point x y
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    if {$index} {
-        select area label
-        port make $index
     }
 }
 
@@ -208,20 +188,6 @@ select top cell
 lassign [box values] left bottom right top
 puts [format "clkrx: cell is %.2f um by %.2f um" [expr {($right - $left)}] [expr {($top - $bottom)}]]
 
-# Write the GDS and add EXTBlock over the rppd body, which Magic leaves out
-puts "clkrx: writing build/clkrx/clkrx.gds"
-file mkdir build/clkrx
-gds write build/clkrx/clkrx_magic.gds
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-psd = db.Region(top.begin_shapes_rec(layout.layer(14, 0)))
-body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-top.shapes(layout.layer(111, 0)).insert(psd.merged().interacting(body))
-layout.write(sys.argv[2])
-} build/clkrx/clkrx_magic.gds build/clkrx/clkrx.gds
+# Write the GDS
+write_gds clkrx
 quit -noprompt

@@ -1,5 +1,7 @@
 # Bowdac cell drivers layout
 
+source scripts/layout_common.tcl
+
 # Set the fingers, the clock-offset narrowing and the first inverter's pull-down of each segment's drivers
 set segments {
     1 {fingers 10 slow 1 pull 0.053 count 8}
@@ -18,20 +20,9 @@ set edge_gap 1.0
 set tree_gap 1.0
 set crossing_offset 3.6
 
-# Snap to the 5 nm grid and give Magic microns
-proc um {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
 # Round a value to a grid
 proc snap {value {grid 0.005}} {
     return [expr {round($value / $grid) * $grid}]
-}
-
-# Paint a box of one or more layers
-proc rect {layers x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    foreach layer $layers { paint $layer }
 }
 
 # Create a device from the kit's generator and read its geometry
@@ -347,17 +338,6 @@ set tree [build_block drivers_clktree "" $tree_rows [list \
 cellname create drivers
 load drivers
 
-# Label a net on a small piece of metal of the top cell, as a port when given its index
-proc pin {name layer point {index 0}} {
-    lassign $point x y
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    if {$index} {
-        select area label
-        port make $index
-    }
-}
-
 # Map a point of a block placed at x with its facing edge at y0, flipped for the upper strip
 proc at {point x y0 height flip} {
     lassign $point px py
@@ -456,7 +436,5 @@ select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "drivers: drawn %.2f um by %.2f um, from (%.2f, %.2f) to (%.2f, %.2f)" \
     [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x1 $y1 $x2 $y2]
-puts "drivers: writing build/drivers/drivers.gds"
-file mkdir build/drivers
-gds write build/drivers/drivers.gds
+write_gds drivers
 quit -noprompt
