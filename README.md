@@ -25,10 +25,10 @@ Trans. MTT, 2019, Section V-A).
 ## Results
 
 Every analog block is drawn and extracted, and every testbench of the core
-simulates the three extracted leaves. signoff labels the test-mode and code-
-step rows "on the schematic", because those testbenches also simulate `ctrl`
-as its synthesised netlist of standard cells, which is not extracted. The
-figures below come from the CI run of commit eb2b41a (`.ci/run` on a clean
+simulates the three extracted leaves. signoff labels the test-mode and
+code-step rows "on the schematic", because those testbenches also simulate
+`ctrl` as its synthesised netlist of standard cells, which is not extracted.
+The figures below come from the CI run of commit eb2b41a (`.ci/run` on a clean
 clone). ACPR and the model agreement come from the real-number model
 (`rtl/bowdac_model.sv`), which the codes testbench fits to its own sweep at
 each corner. These rows hold at the typical corner alone:
