@@ -18,6 +18,9 @@ CODES = [31, 0, 4, 8, 12, 16, 20, 24, 28]
 # settle after the clock starts. An 8 ps step limit moves code 31 by 0.03 dB against 4 ps, at 60 % of the CPU.
 CYCLES = 32
 MAX_STEP = "8p"
+
+# Code 0 leaves every switch off and the output near zero, so it has nothing to settle and runs 12 cycles
+OFF_CYCLES = 12
 WINDOW = 3
 SETTLE_PCT_FS = 0.5
 R_OUT = 50.0
@@ -140,7 +143,7 @@ def deck(code, env, split=False):
         "",
         *core_lines(split),
         "",
-        f".tran 2p {CYCLES / F0:.6e} 0 {MAX_STEP}",
+        f".tran 2p {(OFF_CYCLES if code == 0 else CYCLES) / F0:.6e} 0 {MAX_STEP}",
         ".control",
         "run",
         "set wr_singlescale",

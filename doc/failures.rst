@@ -900,4 +900,21 @@ test-mode testbench's print step of 0.1 ns was also its largest time step,
 because ngspice takes the smaller of the print step and a fiftieth of the run
 when no step limit is given. With a 0.5 ns print step a sample takes 49 s
 instead of 68 s and reads every segment within 0.1 uV of the shorter step,
-which saves about 15 minutes of CPU over the 48 samples.
+which was expected to save about 15 minutes of CPU over the 48 samples.
+
+The CI run of commit cf07d9f, with that change, still took 151.8 minutes of
+CPU time (1608 s of wall time), so each sample saved less under a loaded
+machine than on an idle one. Timing single runs of that CI run's decks on an
+idle machine then showed where the rest goes:
+
+- The whole-core receiver testbench took 319 s a corner, 290 s of it in the
+  125 ns supply ramp with the clock running. At reltol 1e-3 instead of 1e-4 it
+  took 171 s and gave the same start-up time, phase margin and idle drain
+  current, and a clock power within 0.02 %.
+- A test-mode sample took 46 s with a 0.5 ns step limit and 41 s with 2 ns,
+  which read every segment alike.
+- Code 0, whose switches are all off, ran the 32 cycles of the other codes.
+  It now runs 12, which saves about 30 s a corner in the sweep and in the
+  model fault's rerun.
+
+These three changes save about 18 minutes of CPU by those runs.

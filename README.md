@@ -187,10 +187,10 @@ stands in `signoff/pending`.
 `make test` is the test command of CI (`.ci/run`), which prints its wall time
 and its CPU time (user and system of every process) at the end. One code run
 takes about 47 to 63 s of CPU (`code_cpu_s`, printed by the codes testbench).
-The CI run of commit eb2b41a took 1523 s of wall time on 8 cores and 153
+The CI run of commit cf07d9f took 1608 s of wall time on 8 cores and 151.8
 minutes of CPU time, over the 150 minutes that a 2-core machine allows within
-CI's 120-minute limit. The test-mode testbench was then given a coarser step
-limit, which reads the same figures and saves about 15 minutes of CPU by its
+CI's 120-minute limit. The receiver, test-mode and code-0 runs were then made
+lighter, with the same figures, which saves about 18 minutes of CPU by their
 own runs (`doc/failures.rst`, "CI time").
 
 ## Documents
