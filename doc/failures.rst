@@ -918,3 +918,16 @@ idle machine then showed where the rest goes:
   model fault's rerun.
 
 These three changes save about 18 minutes of CPU by those runs.
+
+Joining the drivers to the array
+--------------------------------
+
+Each driver's ``dr`` pin was drawn at the x of its array cell's ``dr`` pin,
+so that a straight stub would join the two leaves. Such a stub cannot be
+drawn on metal1: between the array's outer edge and each ``dr`` pin it
+crosses the metal1 of the vdrv rail's tap and one or two contact pads of the
+final inverter's pmos, and would short ``dr`` to ``vdrv`` and to the switch
+gate. The array must first bring each ``dr`` input to its outer edge on a
+free metal. Until then the leaves are checked and extracted apart, the core
+is joined in its netlist, and the short wires between the leaves are not
+extracted. The item stands in ``signoff/pending`` as ``core-layout``.
