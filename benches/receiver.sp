@@ -2,7 +2,7 @@ Bowdac receiver testbench
 .include cells/bowdac_core.sp
 .include benches/sources.inc
 .include benches/load.inc
-* reltol 1e-3 gives the start-up, phase margin and idle current of 1e-4 exactly, in half the CPU time
+* reltol 1e-3 gives the phase margin and idle current of 1e-4, and the start-up within 1.3 ns, in half the CPU time
 .option method=gear reltol=1e-3
 
 * supplies, vdd ramps from 0 in the transient

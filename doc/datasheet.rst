@@ -189,7 +189,7 @@ to none at once.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit eb2b41a (``signoff run``
+Every figure below comes from the CI run of commit 88d8e9b (``signoff run``
 on each configuration in ``.ci/run``), unless it names ``make ramp``. Min
 and max are taken over the four corners of the table below, and typ is the
 tt corner. The source column says what was simulated. "Extracted" means the

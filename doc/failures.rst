@@ -909,15 +909,19 @@ idle machine then showed where the rest goes:
 
 - The whole-core receiver testbench took 319 s a corner, 290 s of it in the
   125 ns supply ramp with the clock running. At reltol 1e-3 instead of 1e-4 it
-  took 171 s and gave the same start-up time, phase margin and idle drain
-  current, and a clock power within 0.02 %.
+  took 171 s at tt and gave the same start-up time, phase margin and idle
+  drain current, and a clock power within 0.02 %. In the next CI run the
+  start-up moved by 0.42 ns at ss_hot and 1.25 ns at ff_cold, and the phase
+  margin and idle current stayed the same.
 - A test-mode sample took 46 s with a 0.5 ns step limit and 41 s with 2 ns,
   which read every segment alike.
 - Code 0, whose switches are all off, ran the 32 cycles of the other codes.
   It now runs 12, which saves about 30 s a corner in the sweep and in the
   model fault's rerun.
 
-These three changes save about 18 minutes of CPU by those runs.
+These three changes save about 18 minutes of CPU by those runs. The CI run
+of commit 88d8e9b took 131.9 minutes of CPU time and 1248 s of wall time on 8
+cores, with every other figure as before.
 
 Joining the drivers to the array
 --------------------------------

@@ -28,7 +28,7 @@ Every analog block is drawn and extracted, and every testbench of the core
 simulates the three extracted leaves. signoff labels the test-mode and
 code-step rows "on the schematic", because those testbenches also simulate
 `ctrl` as its synthesised netlist of standard cells, which is not extracted.
-The figures below come from the CI run of commit eb2b41a (`.ci/run` on a clean
+The figures below come from the CI run of commit 88d8e9b (`.ci/run` on a clean
 clone). ACPR and the model agreement come from the real-number model
 (`rtl/bowdac_model.sv`), which the codes testbench fits to its own sweep at
 each corner. These rows hold at the typical corner alone:
@@ -57,7 +57,7 @@ worst of 12 mismatch samples.
 | Test-mode segment conductance error, % | at most 5 | 0.64 | 0.96 | 0.65 | 0.42 |
 | Drawn array alone, segment conductance error, % | at most 5 | 0.60 | 0.93 | 0.71 | 0.44 |
 | Receiver phase margin, core, degrees | at least 45 | 68.0 | 73.9 | 81.2 | 65.0 |
-| Receiver start-up, core, ns | at most 1000 | 89 | 94 | 95 | 89 |
+| Receiver start-up, core, ns | at most 1000 | 89 | 94 | 95 | 90 |
 | Receiver phase margin, drawn clkrx alone, degrees | at least 45 | 70.6 | 75.9 | 83.1 | 68.1 |
 | Receiver start-up, drawn clkrx alone, ns | at most 1000 | 89 | 95 | 96 | 90 |
 | Drain peak, V | at most 3.3 (own row) | 1.74 | 1.21 | 1.35 | 2.19 |
@@ -187,11 +187,9 @@ stands in `signoff/pending`.
 `make test` is the test command of CI (`.ci/run`), which prints its wall time
 and its CPU time (user and system of every process) at the end. One code run
 takes about 47 to 63 s of CPU (`code_cpu_s`, printed by the codes testbench).
-The CI run of commit cf07d9f took 1608 s of wall time on 8 cores and 151.8
-minutes of CPU time, over the 150 minutes that a 2-core machine allows within
-CI's 120-minute limit. The receiver, test-mode and code-0 runs were then made
-lighter, with the same figures, which saves about 18 minutes of CPU by their
-own runs (`doc/failures.rst`, "CI time").
+The CI run of commit 88d8e9b took 1248 s of wall time on 8 cores and 131.9
+minutes of CPU time, under the 150 minutes that a 2-core machine allows within
+CI's 120-minute limit (`doc/failures.rst`, "CI time").
 
 ## Documents
 
