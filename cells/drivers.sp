@@ -50,11 +50,11 @@ xdrv20 ck en20 dr20 vdd vss drvcell n=19 slow=1.67 pull=0.0535 nand_ng=1 first_n
 xdrv21 ck en21 dr21 vdd vss drvcell n=19 slow=1.67 pull=0.0535 nand_ng=1 first_ng=1 second_ng=4
 xdrv22 ck en22 dr22 vdd vss drvcell n=19 slow=1.67 pull=0.0535 nand_ng=1 first_ng=1 second_ng=4
 xdrv23 ck en23 dr23 vdd vss drvcell n=19 slow=1.67 pull=0.0535 nand_ng=1 first_ng=1 second_ng=4
-xdrv24 ck en24 dr24 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
-xdrv25 ck en25 dr25 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
-xdrv26 ck en26 dr26 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
-xdrv27 ck en27 dr27 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
-xdrv28 ck en28 dr28 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
-xdrv29 ck en29 dr29 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
-xdrv30 ck en30 dr30 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=2 first_ng=2 second_ng=6
+xdrv24 ck en24 dr24 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=1 first_ng=2 second_ng=6
+xdrv25 ck en25 dr25 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=1 first_ng=2 second_ng=6
+xdrv26 ck en26 dr26 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=1 first_ng=2 second_ng=6
+xdrv27 ck en27 dr27 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=1 first_ng=2 second_ng=6
+xdrv28 ck en28 dr28 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=1 first_ng=2 second_ng=6
+xdrv29 ck en29 dr29 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=1 first_ng=2 second_ng=6
+xdrv30 ck en30 dr30 vdd vss drvcell n=36 slow=2.07 pull=0.0581 nand_ng=1 first_ng=2 second_ng=6
 .ends drivers
