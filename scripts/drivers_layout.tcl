@@ -19,6 +19,7 @@ set channel 0.7
 set edge_gap 1.0
 set tree_gap 1.0
 set crossing_offset 3.6
+set feed_offset 1.6
 
 # Round a value to a grid
 proc snap {value {grid 0.005}} {
@@ -373,19 +374,23 @@ foreach upper {0 1} name {lower upper} {
 }
 set right_end [expr {max([lindex $ends(0) 1], [lindex $ends(1) 1])}]
 
-# Cross the ck line from the lower strip to the upper on metal5, beside the array's cells
-# The array's vss rails fill every metal over its cells, and leave metal5 free only
-# between its cells and its vdrv strap.
+# Branch ck to both strips from the middle of a metal5 crossing beside the array's cells
+# The array's vss rails fill every metal over its cells and leave metal5 free only
+# from x = -161.4 um to its cells, so the crossing and the feed share that column.
+# Both branches are equally long, so a driver's ck delay follows its x alone.
 set crossing_x [expr {min([lindex $ends(0) 0], [lindex $ends(1) 0]) - $crossing_offset}]
+set feed_x [expr {$crossing_x + $feed_offset}]
 set middle [dict get $rows middle]
 set lower_ck [expr {$bottom - $height + $middle}]
 set upper_ck [expr {$top + $height - $middle}]
+set branch_y [expr {($lower_ck + $upper_ck) / 2}]
 foreach y [list $lower_ck $upper_ck] upper {0 1} {
     rect m3 [expr {$crossing_x - 0.4}] [expr {$y - 0.25}] [lindex $ends($upper) 0] [expr {$y + 0.25}]
     rect {via3 via4} [expr {$crossing_x - 0.4}] [expr {$y - 0.4}] [expr {$crossing_x + 0.4}] [expr {$y + 0.4}]
 }
 rect m5 [expr {$crossing_x - 0.4}] [expr {$lower_ck - 0.4}] [expr {$crossing_x + 0.4}] [expr {$upper_ck + 0.4}]
-puts [format "drivers: ck crosses at x = %.1f um over %.1f um" $crossing_x [expr {$upper_ck - $lower_ck}]]
+set branch [expr {$branch_y - $lower_ck}]
+puts [format "drivers: ck branches at x = %.1f um, y = %.2f um, %.1f um to each strip" $crossing_x $branch_y $branch]
 
 # Join the supplies of both strips beyond the array's right end
 set joins [list vdd [dict get $rows vdd] [expr {$right_end + 7.0}] vss [dict get $rows vss] [expr {$right_end + 10.0}]]
@@ -399,24 +404,32 @@ foreach {net span x} $joins {
     set point($net) [list [expr {$x + 0.75}] [expr {($bottom + $top) / 2}]]
 }
 
-# Place the clock tree under the lower strip near its middle
+# Place the clock tree mirrored under the lower strip's left end, its ck output toward the crossing
+set tree_width [dict get $tree width]
 set tree_height [dict get $tree height]
-set tree_x 0.0
+set tree_right [expr {[lindex $ends(0) 0] + $tree_width}]
 set tree_y [expr {$bottom - $height - $tree_gap - $tree_height}]
-place [dict get $tree name] $tree_x $tree_y
+place [dict get $tree name] $tree_right $tree_y h
 set strip_y [expr {$bottom - $height}]
 foreach net {clk hold} index {1 2} {
     lassign [dict get $tree pins $net] px py
-    pin $net m2 [list [expr {$tree_x + $px}] [expr {$tree_y + $py}]] $index
+    pin $net m2 [list [expr {$tree_right - $px}] [expr {$tree_y + $py}]] $index
 }
 
-# Lift ck, vdd and vss from the clock tree to the lower strip on metal4
+# Feed ck from the clock tree to the branch point on metal5
 lassign [dict get $tree pins ck] px py
-set x [expr {$tree_x + $px}]
-rect m4 [expr {$x - 0.25}] [expr {$tree_y + $py - 0.25}] [expr {$x + 0.25}] [expr {$strip_y + $middle + 0.25}]
-rect via3 [expr {$x - 0.25}] [expr {$strip_y + $middle - 0.25}] [expr {$x + 0.25}] [expr {$strip_y + $middle + 0.25}]
+set x [expr {$tree_right - $px}]
+set y [expr {$tree_y + $py}]
+# Give the via onto metal5 four cuts, because one cut adds 9 ohm in series with the whole ck load
+rect via4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+rect m5 [expr {$feed_x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.25}] [expr {$y + 0.4}]
+rect m5 [expr {$feed_x - 0.4}] [expr {$y - 0.4}] [expr {$feed_x + 0.4}] [expr {$branch_y + 0.4}]
+rect m5 $crossing_x [expr {$branch_y - 0.4}] $feed_x [expr {$branch_y + 0.4}]
+set feed [expr {$x - $feed_x + $branch_y - $y + $feed_x - $crossing_x}]
+
+# Lift vdd and vss from the clock tree to the lower strip on metal4
 set tree_rows [dict get $tree rows]
-foreach net {vdd vss} x [list [expr {$tree_x + 1.0}] [expr {$tree_x + 2.6}]] {
+foreach net {vdd vss} x [list [expr {$tree_right - 1.0}] [expr {$tree_right - 2.6}]] {
     lassign [dict get $tree_rows $net] t1 t2
     lassign [dict get $rows $net] s1 s2
     rect m4 [expr {$x - 0.5}] [expr {$tree_y + $t1}] [expr {$x + 0.5}] [expr {$strip_y + $s2}]
@@ -426,10 +439,11 @@ foreach net {vdd vss} x [list [expr {$tree_x + 1.0}] [expr {$tree_x + 2.6}]] {
 pin vdd m3 $point(vdd) 65
 pin vss m3 $point(vss) 66
 
-# Report the ck line's length, along both strips, across and up from the clock tree
-set lift [expr {$strip_y + $middle - $tree_y - $py}]
-set ck_length [expr {[lindex $ends(0) 1] + [lindex $ends(1) 1] - 2 * $crossing_x + $upper_ck - $lower_ck + $lift}]
-puts [format "drivers: ck line %.0f um long, about %.0f fF at 0.2 fF/um" $ck_length [expr {0.2 * $ck_length}]]
+# Report the ck line's length, along both strips from the crossing, the branches and the feed
+set strips [expr {[lindex $ends(0) 1] + [lindex $ends(1) 1] - 2 * $crossing_x}]
+set ck_length [expr {$strips + 2 * $branch + $feed}]
+puts [format "drivers: ck line %.0f um long (%.0f um along the strips, %.0f um of branches, %.0f um of feed), about %.0f fF at 0.2 fF/um" \
+    $ck_length $strips [expr {2 * $branch}] $feed [expr {0.2 * $ck_length}]]
 
 # Write the GDS
 select top cell
