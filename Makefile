@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test sweep ramp power clean
+.PHONY: all build test sweep ramp power skew clean
 
 all: build sweep
 
@@ -52,6 +52,13 @@ power: build
 	signoff sim scripts/power.toml power --corner tt --out build/power > build/power.log 2>&1 || { tail -20 build/power.log; exit 1; }
 	grep "_mw = " build/power/spec/power/tt/command.log
 	cp build/power/spec/power/tt/power_table.csv doc/power_tt.csv
+
+# Elmore skew of the drivers' ck line, from an extraction with wire resistance, outside CI
+# It is written to build/skew, apart from the build's own extraction of the drivers.
+skew: build/drivers/drivers.gds
+	rm -rf build/skew
+	signoff extract scripts/drivers_rc.toml drivers --to build/skew --out build/skew/signoff > build/skew.log 2>&1 || { tail -20 build/skew.log; exit 1; }
+	$(PYTHON) scripts/ck_skew.py build/skew/drivers.spice
 
 # datasheet plots from the CI run's folders and the ramp
 RUN ?= build/signoff/bowdac
