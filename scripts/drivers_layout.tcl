@@ -2,12 +2,12 @@
 
 source scripts/layout_common.tcl
 
-# Set the fingers, the clock-offset narrowing and the first inverter's pull-down of each segment's drivers
+# Set each segment's driver widths in um, as in cells/drivers.sp
 set segments {
-    1 {fingers 10 slow 1 pull 0.053 count 8}
-    2 {fingers 15 slow 1.45 pull 0.0544 count 8}
-    3 {fingers 19 slow 1.67 pull 0.0535 count 8}
-    4 {fingers 36 slow 2.07 pull 0.0581 count 7}
+    1 {nand 0.8 enable_p 0.15 first_p 1.2 first_n 0.53 second_p 2.1 second_n 1.05 count 8}
+    2 {nand 0.6 enable_p 0.15 first_p 1.27 first_n 0.57 second_p 2.36 second_n 1.18 count 8}
+    3 {nand 0.55 enable_p 0.15 first_p 1.37 first_n 0.61 second_p 3 second_n 1.5 count 8}
+    4 {nand 0.67 enable_p 0.15 first_p 2.08 first_n 1.02 second_p 5.28 second_n 2.64 count 7}
 }
 set length 0.13
 set pitch 0.51
@@ -48,7 +48,7 @@ proc place {name x y {orient 0}} {
 
 # Split one total width into equal fingers, p and n of a pair alike
 # The generator draws widths on a 10 nm grid, so where no split comes within 0.4 %
-# the closest is taken (0.8 % for the first inverter's nmos of segment 1).
+# the closest is taken.
 proc fingers {wp wn wp_max wn_max} {
     set first [expr {max(int(ceil($wp / $wp_max - 1e-9)), int(ceil($wn / $wn_max - 1e-9)), 1)}]
     set best {}
@@ -287,15 +287,12 @@ proc build_block {name width rows pairs tracks exit} {
 }
 
 # Give the nets of one driver: nand2, then the delay inverter and the output inverter
-proc driver_pairs {n slow pull} {
-    set nand [expr {0.08 * $n / ($slow * $slow)}]
+proc driver_pairs {nand enable_p first_p first_n second_p second_n} {
     return [list \
         [dict create wp $nand wn $nand feed {line ck} p {even vdd odd nd} n {even stack odd nd}] \
-        [dict create wp $nand wn $nand feed {edge en} p {even nd odd vdd} n {even stack odd vss}] \
-        [dict create wp [expr {0.12 * $n / $slow}] wn [expr {$pull * $n / $slow}] feed {ptrack nd} \
-            p {even n1 odd vdd} n {even n1 odd vss}] \
-        [dict create wp [expr {0.21 * $n}] wn [expr {0.105 * $n}] feed {ptrack n1} \
-            p {even dr odd vdd} n {even dr odd vss}]]
+        [dict create wp $enable_p wn $nand feed {edge en} p {even nd odd vdd} n {even stack odd vss}] \
+        [dict create wp $first_p wn $first_n feed {ptrack nd} p {even n1 odd vdd} n {even n1 odd vss}] \
+        [dict create wp $second_p wn $second_n feed {ptrack n1} p {even dr odd vdd} n {even dr odd vss}]]
 }
 
 # Read the array's dr pins, cell edges and outer edges
@@ -320,7 +317,7 @@ dict for {segment info} $segments {
     dict with info {}
     set index [lsearch -index 0 -integer $cells $first]
     set width [lindex $cells $index 4]
-    set master($segment) [build_block drivers_segment$segment $width $rows [driver_pairs $fingers $slow $pull] \
+    set master($segment) [build_block drivers_segment$segment $width $rows [driver_pairs $nand $enable_p $first_p $first_n $second_p $second_n] \
         {p {nd n1} n {stack} out {dr}} edge]
     for {set k $first} {$k < $first + $count} {incr k} {
         set segment_of($k) $segment
