@@ -23,9 +23,16 @@ WINDOW = codes.WINDOW
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2")
 MODELS = KIT / "libs.tech/ngspice/models"
 
-# The turn-on window of a cell closes once its middle node has fallen below
-# this share of the level it held when the gate crossed half swing.
+# The turn-on window of a cell closes once its middle node has covered all
+# but this share of its fall, from the level it held when the gate crossed
+# half swing to its lowest level in that on time. The lowest level is taken
+# rather than 0 V because the switch's own drop is 10 % of that level in
+# segments 3 and 4 at ss_hot.
 MID_FALL = 0.1
+
+# A middle node that falls by less than this share of its level was never
+# switched on, and the split refuses the cell.
+MID_LEAST_FALL = 0.5
 
 LOAD_PARTS = {
     "rld": ("L_D loss resistor", "v(xload.feed)", "v(drain)"),
@@ -346,12 +353,21 @@ def cell_phases(t, gate, mid, start, end):
         later = falls[falls > rise]
         fall = later[0] if later.size else end
         level = np.interp(rise, t, mid)
-        below = power.crossings(t, mid, MID_FALL * level, rising=False)
-        below = below[(below > rise) & (below < fall)]
-        if below.size == 0 and fall < end:
-            fail(f"the middle node stays above {MID_FALL:.0%} of {level:.3f} V through the on time "
-                 f"that starts at {1e9 * rise:.4f} ns")
-        closed = below[0] if below.size else fall
+        inside = (t > rise) & (t < fall)
+        low = mid[inside].min() if inside.any() else level
+
+        # an on time cut off by the end of the record may still be falling
+        if level - low < MID_LEAST_FALL * level:
+            if fall < end:
+                fail(f"the middle node falls only from {level:.3f} to {low:.3f} V in the on time "
+                     f"that starts at {1e9 * rise:.4f} ns")
+            closed = fall
+        else:
+            below = power.crossings(t, mid, low + MID_FALL * (level - low), rising=False)
+            below = below[(below > rise) & (below < fall)]
+            if below.size == 0:
+                fail(f"the middle node has no falling edge after the gate rise at {1e9 * rise:.4f} ns")
+            closed = below[0]
         turn_on.append((rise, closed))
         conduction.append((closed, fall))
         if rise >= start:
