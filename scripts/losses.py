@@ -135,6 +135,9 @@ def instrument_array(text):
         fail(f"pacell has no {', '.join(missing)}; the instrumented copy needs the switch, cascode and ballast")
     switch, cascode, ballast = devices["xsw"], devices["xcas"], devices["xrb"]
     mid, tail = switch[1], cascode[1]
+    width = [re.fullmatch(r"w=\{([0-9.]+)u\*n\}", token) for token in switch if token.startswith("w=")]
+    if len(width) != 1 or width[0] is None:
+        fail("the switch width in pacell is not of the form w={<um>u*n}")
 
     # The cascode source and the ballast tail terminal are taken by KCL, so
     # mid and tail must join nothing else.
@@ -159,7 +162,8 @@ def instrument_array(text):
         else:
             body.append(line)
     nodes = {"mid": mid, "tail": tail, "gate": switch[2], "vcas": cascode[2],
-             "switch": f"xsw.n{switch[5]}", "cascode": f"xcas.n{cascode[5]}"}
+             "switch": f"xsw.n{switch[5]}", "cascode": f"xcas.n{cascode[5]}",
+             "finger_um": float(width[0].group(1))}
     return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n", nodes
 
 
@@ -257,8 +261,9 @@ def netlist(folder):
                     net = outer_net(node, cap_ports, nets, prefix)
                     net = outer_net(net, array_ports, core["array"][1], array_path)
                     net = outer_net(net, core_ports, top_nets, "xcore")
-                    label = CAP_LABELS[cap] + (f" ({probe[2:]})" if len(probes) > 1 else "")
-                    design["caps"].append((label, f"i(v.{prefix}.{probe})", f"v({net})"))
+                    suffix = f" ({probe[2:]})" if len(probes) > 1 else ""
+                    row = f"cap_{cap}" + (f"_{probe[2:]}" if len(probes) > 1 else "")
+                    design["caps"].append((row, CAP_LABELS[cap] + suffix, f"i(v.{prefix}.{probe})", f"v({net})"))
         parts.append(f"* {name}\n{text}")
     if len(design.get("fingers", [])) != CODE:
         fail(f"the array holds {len(design.get('fingers', []))} cells, {CODE} expected")
@@ -270,7 +275,7 @@ def netlist(folder):
 def save_list(design):
     nodes = design["nodes"]
     top = ["v(vpa)", "i(vvpa)", "v(drain)", "v(out)", "v(vcas)", "v(xload.feed)", "v(xload.sa)",
-           "v(xload.sb)", "v(xload.sc)"] + [current for _, current, _ in design["caps"]]
+           "v(xload.sb)", "v(xload.sc)"] + [current for _, _, current, _ in design["caps"]]
     cells = []
     for k in range(CODE):
         cell = design["cell"].format(k)
@@ -442,12 +447,12 @@ def measure(folder, vectors, values, caps):
     supply = -1e3 * power.mean_product(t, waveform.column(top, "v(vpa)"), waveform.column(top, "i(vvpa)"), F0, WINDOW)
     out = waveform.column(top, "v(out)")
     rant = values["@r.xload.rant[resistance]"]
-    rows.append(("output into 50 ohm", resistor_mw(t, out, None, rant)))
+    rows.append(("output", "output into 50 ohm", resistor_mw(t, out, None, rant)))
     for name, (label, high, low) in LOAD_PARTS.items():
-        rows.append((label, resistor_mw(t, waveform.column(top, high), None if low is None else waveform.column(top, low),
+        rows.append((name, label, resistor_mw(t, waveform.column(top, high), None if low is None else waveform.column(top, low),
                                         values[f"@r.xload.{name}[resistance]"])))
-    for label, current, node in caps:
-        rows.append((label,
+    for name, label, current, node in caps:
+        rows.append((name, label,
                      1e3 * power.mean_product(t, waveform.column(top, node), waveform.column(top, current), F0, WINDOW)))
 
     # array by phase
@@ -455,15 +460,17 @@ def measure(folder, vectors, values, caps):
     heat, terminal, gate_mw, through_mw, widths = split(t, cells, top)
     terminal_total = sum(terminal.values())
     rows += [
-        ("array, conduction (switch, cascode, ballast)", sum(heat[(device, "conduction")] for device in DEVICES)),
-        ("array, middle-node discharge (switch at turn-on)", heat[("switch", "turn-on")]),
-        ("array, turn-on above 0 V (cascode, ballast)", heat[("cascode", "turn-on")] + heat[("ballast", "turn-on")]),
-        ("array, middle-node charge and off state (cascode, ballast)",
+        ("conduction", "array, conduction (switch, cascode, ballast)",
+         sum(heat[(device, "conduction")] for device in DEVICES)),
+        ("switch_turn_on", "array, middle-node discharge (switch at turn-on)", heat[("switch", "turn-on")]),
+        ("turn_on_above_0v", "array, turn-on above 0 V (cascode, ballast)",
+         heat[("cascode", "turn-on")] + heat[("ballast", "turn-on")]),
+        ("middle_charge_off", "array, middle-node charge and off state (cascode, ballast)",
          heat[("cascode", "off")] + heat[("ballast", "off")]),
-        ("array, switch in the off time", heat[("switch", "off")]),
-        ("array, terminal power less dissipation", terminal_total - sum(heat.values())),
+        ("switch_off", "array, switch in the off time", heat[("switch", "off")]),
+        ("terminal_less_dissipation", "array, terminal power less dissipation", terminal_total - sum(heat.values())),
     ]
-    remainder = supply - sum(value for _, value in rows)
+    remainder = supply - sum(value for _, _, value in rows)
 
     # fundamental as the codes testbench takes it, and its drift
     fundamental = 1e3 * abs(rf.fundamental(t, out, F0, WINDOW)) ** 2 / (2 * rant)
@@ -497,7 +504,7 @@ def report(corner, fingers, values, results):
     print()
     print(f"{'':62s}{'mW':>8s}{'%':>8s}")
     print(f"{'drain supply (vpa)':62s}{supply:8.3f}{100.0:8.1f}")
-    for label, value in results["rows"]:
+    for _, label, value in results["rows"]:
         print(f"{label:62s}{value:8.3f}{100 * value / supply:8.1f}")
     print(f"{'remainder':62s}{results['remainder']:8.3f}{100 * results['remainder'] / supply:8.1f}")
     print()
@@ -512,6 +519,21 @@ def report(corner, fingers, values, results):
     print(f"fundamental output power {results['fundamental']:.3f} mW ({10 * np.log10(results['fundamental']):.2f} dBm), "
           f"drain efficiency {100 * results['fundamental'] / supply:.1f} %, "
           f"{results['drift']:+.3f} mW from the previous {WINDOW} cycles")
+
+
+def write_table(path, corner, design, results):
+    # one row a loss term, then the figures the floor calculation reads beside them
+    rows = [("supply", results["supply"], "mW")]
+    rows += [(name, value, "mW") for name, _, value in results["rows"]]
+    rows += [("remainder", results["remainder"], "mW"),
+             ("switch_turn_on_from_cascode", results["through_mw"], "mW"),
+             ("fundamental", results["fundamental"], "mW"),
+             ("lv_switch_width", design["nodes"]["finger_um"] * sum(design["fingers"]), "um")]
+    lines = [f"# loss terms at code {CODE}, corner {corner}, schematic, written by scripts/losses.py "
+             f"(make losses CORNER={corner})", "name,value,unit"]
+    lines += [f"{name},{value:.6g},{unit}" for name, value, unit in rows]
+    path.write_text("\n".join(lines) + "\n")
+    log(f"wrote {path}")
 
 
 def main():
@@ -544,6 +566,7 @@ def main():
     except MeasureError as error:
         fail(str(error))
     report(corner, design["fingers"], values, results)
+    write_table(folder / "losses.csv", corner, design, results)
 
 
 if __name__ == "__main__":
