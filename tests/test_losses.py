@@ -63,3 +63,43 @@ def test_middle_node_that_hardly_falls_fails():
     losses = load()
     with pytest.raises(SystemExit, match="falls only"):
         phases(losses, 0.7)
+
+
+PACELL = """.subckt pacell dr drain vcas vdrv vss n=4
+xpf gate dr vdrv vdrv sg13_lv_pmos w={0.2u*n} l=0.13u ng={n}
+xnf gate dr vss vss sg13_lv_nmos w={0.17u*n} l=0.13u ng={n}
+xsw mid gate vss vss sg13_lv_nmos w=SWITCH l=0.13u ng={n}
+xcas tail vcas mid vss sg13_hv_nmos w={3u*n} l=0.45u ng={n}
+xrb tail drain vss rppd w=1u l=0.5u b=0 m={n}
+.ends pacell
+"""
+
+
+def test_switch_finger_width_is_read():
+    print("losses: a pacell switch of w={1.2u*n} gives 1.2 um a finger")
+    losses = load()
+    text, nodes = losses.instrument_array(PACELL.replace("SWITCH", "{1.2u*n}"))
+    assert nodes["finger_um"] == pytest.approx(1.2)
+    assert "vpsw mid mid_sw 0" in text
+
+
+@pytest.mark.parametrize("width", ["1.2u", "{1.2u*n*2}", "{w_switch*n}"])
+def test_switch_width_of_another_form_fails(width):
+    print(f"losses: a pacell switch of w={width} must fail")
+    losses = load()
+    with pytest.raises(SystemExit, match="switch width"):
+        losses.instrument_array(PACELL.replace("SWITCH", width))
+
+
+def test_table_holds_the_rows_and_figures(tmp_path):
+    print("losses: the written table gives every row, the remainder, the fundamental and 12 um of switch")
+    losses = load()
+    results = {"supply": 20.0, "rows": [("output", "output into 50 ohm", 5.0), ("conduction", "array", 4.0)],
+               "remainder": 11.0, "through_mw": 1.5, "fundamental": 4.9}
+    design = {"nodes": {"finger_um": 1.2}, "fingers": [4, 6]}
+    path = tmp_path / "losses.csv"
+    losses.write_table(path, "tt", design, results)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# loss terms at code 31, corner tt")
+    assert lines[1:] == ["name,value,unit", "supply,20,mW", "output,5,mW", "conduction,4,mW", "remainder,11,mW",
+                         "switch_turn_on_from_cascode,1.5,mW", "fundamental,4.9,mW", "lv_switch_width,12,um"]
