@@ -60,11 +60,16 @@ RUN_NAME ?=
 plots:
 	$(PYTHON) scripts/plots.py $(RUN) build doc/plots "$(RUN_NAME)"
 
-# loss breakdown at code 31, outside CI
+# loss breakdown at code 31 and the floor over the array width, outside CI
 CORNER ?= tt
-.PHONY: losses
+.PHONY: losses loss-floor
 losses:
 	env PYTHONPATH=. $(PYTHON) scripts/losses.py $(CORNER)
+	$(PYTHON) scripts/loss_floor.py build/losses/$(CORNER)/losses.csv
+
+# the floor alone, from the table of the last make losses
+loss-floor:
+	$(PYTHON) scripts/loss_floor.py build/losses/$(CORNER)/losses.csv
 
 # drawn leaf blocks, each from its own Magic script, the drivers placed against the array's dr pins
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
