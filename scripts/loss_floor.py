@@ -34,11 +34,11 @@ TERMS = {
     "rcs": "tank",
     "rcp": "tank",
     "conduction": "inverse",
-    "switch_off": "inverse",
+    "switch_off": "inverse",  # load current through a channel that closes on the same gate edge
     "switch_turn_on": None,
     "turn_on_above_0v": "drain",
     "middle_charge_off": "width",
-    "terminal_less_dissipation": "width",
+    "terminal_less_dissipation": "width",  # charge of the transistors' own capacitances
     "remainder": "fixed",
 }
 CAPACITOR = re.compile(r"cap_\w+")
@@ -74,9 +74,9 @@ def read_rows(path, columns):
     rows = list(csv.reader(lines))
     if not rows or rows[0] != columns:
         raise FloorError(f"{path} does not start with the columns {','.join(columns)}")
-    for number_, row in enumerate(rows[1:], start=2):
+    for index, row in enumerate(rows[1:], start=2):
         if len(row) != len(columns):
-            raise FloorError(f"{path}: row {number_} has {len(row)} fields, {len(columns)} expected")
+            raise FloorError(f"{path}: row {index} has {len(row)} fields, {len(columns)} expected")
     return rows[1:]
 
 
