@@ -479,11 +479,35 @@ The total equals the codes testbench's ``driver_mw``.
    * - Total, at most 12
      - 11.80
 
-The ck line was planned at 676 um, about 135 fF at 0.2 fF/um, and extracts at
-94.5 fF, against the 60 fF that the schematic carried before it was drawn. The
-drawn drivers alone, with ck fed from standard cells and the array's final
-inverters as their load, draw 5.62 mW at tt (``drive`` testbench of
-``signoff/drivers.toml``).
+The clock tree sits under the lower driver strip's left end. Its ck output
+rises on metal5 beside the array's cells to the middle of the crossing
+between the strips, and two equal branches of 29.5 um reach the two strips,
+so the ck delay to a driver depends on its x alone. The line is 726 um long,
+planned at about 145 fF at 0.2 fF/um, and extracts at 92.6 fF. The table
+gives an Elmore estimate of the delay from the ck driver's output to the
+NAND2 ck inputs, from the drivers extracted with wire resistance (``make
+skew``, ``scripts/ck_skew.py``). It counts the NAND2 gates at 1.42 fF/um for
+the pmos and 1.69 fF/um for the nmos, and leaves out the driver's own output
+resistance, which delays every input alike. The extraction places each
+net's wire capacitance on four of its nodes, so the delay of a single driver
+is coarse, while a scratch check on Magic's own distributed netlist gave the
+same worst skew within 10 %. The earlier feed, at x = 21.5 um on the lower
+strip with the upper strip fed through the crossing, is given for
+comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - ck feed
+     - Delay, ps
+     - Worst skew, ps
+   * - Lower strip at x = 21.5 um
+     - 6.36 to 13.15
+     - 6.79
+   * - Both strips from the middle of the crossing
+     - 5.58 to 7.52
+     - 1.94
 
 Real-number model
 -----------------

@@ -5,6 +5,9 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. A second reading of the plan added three cases
 (rows 11 to 13), and the review of the plan's second revision, which added the
 switch-gate duty cycle and the overdrive regulator, added rows 14 to 18. The
+review of the fourth revision (the drive chain, the joined macro and the
+Doherty branch) and of the drawn leaves added rows 24 to 35. Rows 19 to 23
+belong to the review of the third revision and are not in this table yet. The
 table keeps each failing case, its severity, the fix as built, and the test or
 run that now covers it. Each quoted figure names whether it comes from the
 schematic or the extracted array.
@@ -179,3 +182,92 @@ schematic or the extracted array.
        only feedback loop is the receiver's, shown by its AC loop gain and
        start-up.
      - ``receiver.phase_margin_deg``, ``receiver.startup_ns`` at every corner
+   * - 24
+     - A taper of 3 a stage back from the final inverter puts the NAND2 and
+       the first inverter's pull-down under the kit's least width of 0.15 um,
+       and the drawn wire on the driver nodes does not shrink with the
+       devices.
+     - serious
+     - Every device is at least 0.15 um wide. The NAND2 and the first
+       inverter keep their widths, because at the slow corners their nodes
+       barely swing already and the trial taper stopped the chain there. The
+       second inverter is tapered per segment (0.75, 0.75 and 0.7 of its
+       width in segments 2 to 4), segment 2's clock offset was retuned, and
+       the NAND2's enable pmos is drawn at 0.15 um. Driver and clock power
+       misses the 10.5 mW target, with the three attempts and the power by
+       net in the failure records.
+     - ``codes.driver_mw`` at tt; ``drive.driver_mw``;
+       ``codes.pm_spread_deg`` and ``codes.duty_pct`` at every corner
+   * - 25
+     - A decoupling capacitor lossy enough to damp the bond wire droops vdd
+       during a switch-gate rise and moves the duty cycle.
+     - serious
+     - Not built yet. The supplies are still fed from ideal sources at the
+       pins and carry no on-chip decoupling (``signoff/pending``, row
+       ``supply-decoupling``).
+     - none yet
+   * - 26
+     - The efficiency floor was computed on cells that no longer exist.
+     - moderate
+     - ``make losses`` runs on today's cells at tt and ss_hot, splits the
+       width-scaled terms from the held ones and prints the floor
+       (``scripts/loss_floor.py``). At ss_hot the optimum width is today's
+       and allows 26.2 %, under the 30 % row.
+     - ``make losses CORNER=tt`` and ``CORNER=ss_hot``, recorded in the
+       failure records
+   * - 27
+     - With a class-E main the Doherty crossover is not at one half of full
+       amplitude, and the combiner's losses were not budgeted.
+     - moderate
+     - Not built yet. The Doherty branch is later work.
+     - none yet
+   * - 28
+     - The off peak branch's nonlinear drain capacitance adds
+       corner-dependent phase to the main's codes.
+     - moderate
+     - Not built yet, with the Doherty branch.
+     - none yet
+   * - 29
+     - Test mode with two branches needs a branch bit in ``seg``.
+     - low
+     - Not built yet, with the Doherty branch.
+     - none yet
+   * - 30
+     - Joined as drawn, the drivers' vertical metal3 rail joins short vdd and
+       vss to the array's vcas route.
+     - serious
+     - Not built yet. The leaves are checked and extracted apart
+       (``signoff/pending``, row ``core-layout``).
+     - none yet
+   * - 31
+     - vdd and ``vdrv`` have no on-chip decoupling and are fed from one end,
+       and the testbenches feed vdd ideally.
+     - serious
+     - Not built yet (``signoff/pending``, row ``supply-decoupling``).
+     - none yet
+   * - 32
+     - The links between the leaves are in no extraction.
+     - serious
+     - Not built yet (``signoff/pending``, row ``core-layout``).
+     - none yet
+   * - 33
+     - The drain bus and the vss return are lossless in the
+       capacitance-only extraction.
+     - moderate
+     - Not built yet (``signoff/pending``, row ``supply-decoupling``).
+     - none yet
+   * - 34
+     - The far cascode gates bounce more than the vcas ripple row reads at
+       the pin, and the merged cascodes' gate resistance is not checked
+       against the drawn gates.
+     - moderate
+     - Not built yet (``signoff/pending``, row ``supply-decoupling``).
+     - none yet
+   * - 35
+     - The ck line is fed off-centre and reaches the upper strip only
+       through the crossing, so the ck skew follows the code.
+     - moderate
+     - The clock tree sits under the lower strip's left end and feeds both
+       strips as equal branches from the middle of the crossing. The Elmore
+       estimate of the worst skew fell from 6.8 to 1.9 ps.
+     - ``make skew``; ``codes.pm_spread_deg`` at every corner

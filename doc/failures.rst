@@ -487,6 +487,57 @@ nodes and hard turn-on. More lv width would break the 12 mW driver power row
 at tt, a wider cascode loses more in capacitance than it saves, and a smaller
 L_D for zero-voltage turn-on loses efficiency with this switch.
 
+The efficiency floor of today's cells shows that no array width reaches 30 %
+at ss_hot. When every switch, cascode, ballast and final-inverter finger is
+scaled in width by k, the array's losses at code 31 fall into three groups.
+Conduction and the switch in the off time scale as 1/k. The middle nodes and
+the charge of the transistors' own capacitances scale as k. The drain
+discharge at turn-on (the share of the switch's turn-on heat carried by the
+cascode current, and the cascode and ballast in the turn-on window) is held,
+because C_D is held: the shunt capacitor gives up what the array's own drain
+capacitance gains. The drain supply power is held, and what the array saves
+goes to the output and the load's loss resistors in the ratio of the run.
+
+.. list-table:: Array losses at code 31 by how they follow the width (mW)
+   :header-rows: 1
+
+   * - Terms
+     - Width rule
+     - tt
+     - ss_hot
+   * - Conduction, switch in the off time
+     - 1/k
+     - 7.33
+     - 3.96
+   * - Middle nodes, terminal power less dissipation
+     - k
+     - 5.32
+     - 3.95
+   * - Drain discharge at turn-on
+     - held
+     - 3.01
+     - 3.25
+   * - Output and load loss resistors
+     - held in sum
+     - 15.77
+     - 6.89
+   * - Drain supply
+     -
+     - 31.61
+     - 18.15
+
+The first two groups sum to at least 2 sqrt(P_1 P_2), reached at
+k = sqrt(P_1 / P_2). At ss_hot the floor is 7.91 mW at k = 1.00 (725 um of lv
+switch, as drawn), so the drain efficiency stays at 26.2 % and the 30 % row
+would need 1.0 mW (5.5 % of the supply) saved in the array. At tt the floor is
+12.49 mW against 12.65 mW at k = 1.17 (851 um), which gives 34.5 % against
+34.2 % and would take the driver power at tt to about 13.7 mW. The figures
+come from ``make losses CORNER=tt`` and ``make losses CORNER=ss_hot``
+(schematic, the drivers as retuned below), which print the floor from the
+table they write (``scripts/loss_floor.py``). At ss_hot 39 % of the supply is
+lost in switching (middle nodes, the transistors' own charge and the drain
+discharge), and no width removes it.
+
 Model with one conductance a segment
 ------------------------------------
 
@@ -555,12 +606,18 @@ testbench by about 0.04 mW. The array rows sum, over the 31 cells, the power
 dissipated in each phase of the cycle:
 
 - A cell is on while its switch gate is above half its swing.
-- The turn-on window starts at that crossing and ends when the middle node
-  has fallen below 10 % of the level it had there. By then the drain is
-  within about 70 mV of its on-state level and the cascode gate current has
-  died out. The window is 29 to 66 ps long at tt and 92 to 97 ps at ss_hot.
-  The first peak of the switch current comes earlier (34 to 43 ps at tt),
-  while the drain is still at 0.4 to 0.7 V, so it was not used.
+- The turn-on window starts at that crossing and, in the tables of this
+  section, ended when the middle node had fallen below 10 % of the level it
+  had there. By then the drain is within about 70 mV of its on-state level
+  and the cascode gate current has died out. The window is 29 to 66 ps long
+  at tt and 92 to 97 ps at ss_hot. The first peak of the switch current comes
+  earlier (34 to 43 ps at tt), while the drain is still at 0.4 to 0.7 V, so
+  it was not used. On today's cells the switch's own drop at ss_hot (0.088 V
+  in segments 3 and 4) lies above 10 % of the starting level, so that window
+  never closed and ``make losses CORNER=ss_hot`` stopped. The window now
+  closes after 90 % of the node's fall, from its level at the gate crossing
+  to its lowest level in that on time, and a node that falls by less than
+  half its level is refused. The loss floor below uses the new window.
 - Middle-node discharge is the switch's dissipation in the turn-on window.
   Turn-on above 0 V is that of the cascode and ballast there. Conduction is
   that of all three in the rest of the on time, and the cascode and ballast
@@ -806,6 +863,19 @@ about 135 fF from 0.2 fF/um. The extracted line has 94.5 fF (35.7 fF to vdd,
 schematic's 60 fF estimate, or about 0.12 mW at tt. Only capacitance is
 extracted, so the line's resistance and the skew along it are not simulated.
 
+Fed at x = 21.5 um on the lower strip, the upper strip took ck only through
+the crossing, and each segment's first cells sit in the lower row, so the
+skew followed the code. ``make skew`` extracts the drivers with wire
+resistance and gives the Elmore delay from the ck driver to every NAND2 ck
+input (``scripts/ck_skew.py``). On that layout the inputs saw 6.36 to
+13.15 ps, a worst skew of 6.79 ps. The clock tree now sits under the lower
+strip's left end, and a metal5 feed rises beside the array's cells to the
+middle of the crossing, from where two equal branches of 29.5 um reach the
+two strips. The delay then depends on x alone, and the inputs see 5.58 to
+7.52 ps, a worst skew of 1.94 ps (with the drivers as retuned below). The ck via onto metal5 at the clock tree's
+output has four cuts, because one cut added 9 ohm in series with the whole
+ck load.
+
 Wire load on the narrow drivers
 -------------------------------
 
@@ -935,3 +1005,72 @@ gate. The array must first bring each ``dr`` input to its outer edge on a
 free metal. Until then the leaves are checked and extracted apart, the core
 is joined in its netlist, and the short wires between the leaves are not
 extracted. The item stands in ``signoff/pending`` as ``core-layout``.
+
+Drive chain power
+-----------------
+
+The drive chain before the final inverters drew 5.43 mW of the 11.80 mW of
+driver and clock power at tt, and the target for this revision was at most
+10.5 mW in all, with the NAND2 and both inverters at most 4.2 mW. Each trial
+below was a scratch run of the codes testbench's deck at code 31 on the
+extracted core, with the drivers redrawn and extracted for it, outside the
+project. Each size is a share of the widths before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Driver power, tt
+     - Output, ss_hot
+     - What failed
+   * - 1
+     - NAND2 and first inverter at 0.3, second inverter at 0.39
+     - 9.38 mW
+     - no output
+     - At ss_hot the first inverter's output swung only 0 to 0.57 V in
+       segment 1, and no switch gate reached half swing. At tt the duty cycle
+       spread from 38.3 to 56.5 %, and segments 3 and 4 led segment 1 by 18
+       and 36 ps, because segment 1's nodes became mostly wire.
+   * - 2
+     - second inverter alone at 0.4, 0.6, 0.7 and 0.8
+     - 10.72, 11.20, 11.30 and 11.47 mW
+     - 4.47, 5.84, 5.81 and 6.01 dBm
+     - The second inverter sets the final inverter's input edge. At 0.4 its
+       output swung 0.06 to 0.97 V at ss_hot and the switch gate peaked at
+       0.90 V. The same runs gave 6.22 dBm before the change.
+   * - 3
+     - NAND2 at 0.5 with the first inverter at 0.5 or 0.7 and the second at
+       0.7 or 0.6; the second inverter's pmos at 0.67 or 0.76 with the first
+       inverter's pmos at 0.75 or 0.83; segment 4 narrowed by 2.2 instead of
+       2.07 with the second inverter at 0.85
+     - 10.57 to 11.60 mW
+     - -12.7 to 5.27 dBm
+     - Halving the NAND2 and first inverter stopped segments 2 to 4 at ss_hot
+       (their first inverters' output swung about 0.1 to 0.7 V). The pmos cuts
+       put the duty cycle at 41.9 and 43.8 % at ss_hot, under the 47 % row.
+       Segment 4 narrowed by 2.2 was high for 28 % of the period at ss_hot.
+
+Drawing the NAND2's enable pmos at the least width (0.15 um), which only
+holds a disabled cell, cost nothing and raised ss_hot by 0.1 dB. The design
+keeps it, with the second inverter at 0.75, 0.75 and 0.7 of its width in
+segments 2 to 4 and segment 2 narrowed by 1.42 instead of 1.45 to restore
+its clock offset. In the same scratch runs that gave 11.41 mW at tt and
+6.00 dBm at ss_hot. The target of 10.5 mW is not met.
+
+A diagnostic copy of the extracted drivers, with 0 V sources on each stage's
+supply terminals, shows where the power goes (code 31, tt, before the
+change). The NAND2s charge their outputs with 0.90 mW, the first inverters
+theirs with 1.50 mW and the second inverters the ``dr`` nets with 2.92 mW.
+About 0.46 mW of it flows through both devices of a stage at once. The
+``dr`` nets carry 385 fF of drawn wire (159 fF in the drivers and 226 fF in
+the array, where the final inverter's narrow fingers need a long gate strap)
+and 345 fF of final-inverter gates (at 1.42 fF/um for the pmos and
+1.69 fF/um for the nmos), together 2.5 mW at tt. With the receiver, the clock
+tree and the final inverters, 8.9 mW is set by the final stage and the drawn
+wire. The target then leaves 1.6 mW, of which the wire of the ``nd``,
+``n1`` and ``stack`` nets takes 0.9 mW, so the three stages' own capacitance
+and crowbar current (2.0 mW before the change) would have to fall by two
+thirds. Attempt 1 shows that the chain stops switching at the slow corners
+long before that. The rest of the saving has to come from
+the drawn wire, first the final inverter's gate strap in the array.

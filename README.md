@@ -111,10 +111,12 @@ drain bus, with the cells of the four segments interleaved so that each
 segment's centroid lies at the middle of the bus. The vcas decoupling is
 placed at the bus's left end, and the shunt and the test gates at its right
 end. Each driver is drawn beside the cell it feeds, in a strip below and a
-strip above the array, and the clock tree sits near the middle of the lower
-strip. Its ck line runs along both strips and crosses at the array's left end,
-because the array's vss rails fill every metal across its width. The three
-leaves are not yet joined into one core layout (see `signoff/pending`).
+strip above the array. The array's vss rails fill every metal across its
+width, so ck crosses between the strips at the array's left end. The clock
+tree sits under the lower strip's left end and feeds both strips as equal
+branches from the middle of that crossing, so a driver's ck delay depends on
+its x alone. The three leaves are not yet joined into one core layout (see
+`signoff/pending`).
 
 The final inverters of the array run from their own net `vdrv`, which the core
 ties to `vdd`. Holding the switch strength over the corners by regulating
@@ -181,7 +183,8 @@ stands in `signoff/pending`.
 | `make power` | prints the driver and clock power by block at tt on the extracted core and writes `doc/power_tt.csv`, outside CI |
 | `make ramp` | runs all 32 codes at tt on the extracted core, compares them with the model, and writes `doc/ramp_tt.csv`, outside CI |
 | `make plots RUN=build/signoff/bowdac` | draws the datasheet plots into `doc/plots` from a run's folders and the drawn leaves |
-| `make losses CORNER=tt` | prints where the drain supply's power goes at code 31, on the schematic, outside CI |
+| `make losses CORNER=tt` | prints where the drain supply's power goes at code 31, on the schematic, and the floor of the width-scaled losses, outside CI |
+| `make skew` | extracts the drivers with wire resistance and prints the Elmore delay of ck to every driver, outside CI |
 | `make crossed` | runs each block's shortest testbench at the crossed corners, outside CI |
 
 `make test` is the test command of CI (`.ci/run`), which prints its wall time
