@@ -5,10 +5,14 @@ import argparse
 import csv
 import math
 import re
+import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bowdac_measure import MeasureError, _checks  # noqa: E402
 
 # The array's width is scaled by k: every switch, cascode, ballast and final
 # inverter finger together. The drain supply power is held, because vpa and
@@ -57,12 +61,9 @@ class FloorError(ValueError):
 
 def number(text, what):
     try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise FloorError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise FloorError(f"{what} is not finite: {text!r}")
-    return value
+        return _checks.number(what, text)
+    except MeasureError as error:
+        raise FloorError(str(error)) from None
 
 
 def read_rows(path, columns):
