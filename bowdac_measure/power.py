@@ -18,13 +18,7 @@ def mean_product(t, v, i, f0, cycles):
     t, v, i = _pair(t, v, i)
     f0 = _checks.positive("f0", f0)
     cycles = _checks.whole("cycles", cycles, minimum=1)
-    period = 1.0 / f0
-    start = t[-1] - cycles * period
-    if start < t[0] - EDGE_TOLERANCE * period:
-        raise MeasureError(
-            f"the record holds {(t[-1] - t[0]) / period:.3g} periods of {f0!r} Hz, {cycles} requested"
-        )
-    start = max(start, t[0])
+    start = _window_start(t, f0, cycles)
     energy = _energies(t, v, i, np.array([[start, t[-1]]]))[0]
     return float(energy / (t[-1] - start))
 
@@ -51,6 +45,84 @@ def crossings(t, v, level, rising=True):
         index = np.flatnonzero(above[:-1] & ~above[1:])
     fraction = (level - v[index]) / (v[index + 1] - v[index])
     return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def edge_phases(t, v, f0, cycles):
+    """Rising and falling phases of v over the last `cycles` whole periods of f0.
+
+    A rising phase runs from a trough of v to the next peak, and a falling
+    phase from a peak to the next trough. The extremes are taken between the
+    crossings of the level halfway between the highest and lowest values in
+    the window, which v must cross exactly once each way a period. Returns
+    (rising, falling), each rows of (start, end), which together tile the
+    window.
+    """
+    t, v = _checks.trace(t, v)
+    f0 = _checks.positive("f0", f0)
+    cycles = _checks.whole("cycles", cycles, minimum=1)
+    period = 1.0 / f0
+    start = _window_start(t, f0, cycles)
+    end = t[-1]
+    inside = t >= start
+    high, low = float(v[inside].max()), float(v[inside].min())
+    if not high > low:
+        raise MeasureError(f"v holds {high!r} over the whole window, so it has no edges")
+    level = 0.5 * (high + low)
+
+    # one crossing each way a period, so a wrong f0 or a glitch is refused
+    rises = crossings(t, v, level)
+    falls = crossings(t, v, level, rising=False)
+    for name, times in (("rises", rises), ("falls", falls)):
+        count = int(np.count_nonzero((times >= start) & (times < end)))
+        if count != cycles:
+            raise MeasureError(f"v {name} through {level:.4g} {count} times in {cycles} periods of {f0!r} Hz")
+
+    # one extreme between each pair of crossings, from a period before the window
+    first = max(t[0], start - period)
+    marks = sorted([(x, True) for x in rises if x >= first] + [(x, False) for x in falls if x >= first])
+    bounds = [first] + [x for x, _ in marks] + [end]
+    peaks = [not marks[0][1]] + [upward for _, upward in marks]
+    extremes = []
+    for (left, right), peak in zip(zip(bounds, bounds[1:]), peaks):
+        times = np.concatenate(([left], t[(t > left) & (t < right)], [right]))
+        values = np.interp(times, t, v)
+        extremes.append(times[np.argmax(values) if peak else np.argmin(values)])
+
+    # each stretch rises toward a peak and falls toward a trough
+    edges = [first] + extremes + [end]
+    toward_peak = peaks + [not peaks[-1]]
+    rising, falling = [], []
+    for left, right, peak in zip(edges, edges[1:], toward_peak):
+        left, right = max(left, start), min(right, end)
+        if right > left:
+            (rising if peak else falling).append((left, right))
+    return np.array(rising).reshape(-1, 2), np.array(falling).reshape(-1, 2)
+
+
+def edge_charges(t, v, i_rising, i_falling, f0, cycles):
+    """Charge per period of i_rising while v rises and of i_falling while v falls.
+
+    The phases are those of edge_phases over the last `cycles` whole periods
+    of f0, and the currents are integrated exactly as piecewise linear.
+    Returns (rising charge, falling charge), in the units of i times t.
+    """
+    t, i_rising = _checks.trace(t, i_rising, value_name="i_rising")
+    _, i_falling = _checks.trace(t, i_falling, value_name="i_falling")
+    rising, falling = edge_phases(t, v, f0, cycles)
+    ones = np.ones(t.size)
+    cycles = int(cycles)
+    return (float(_energies(t, ones, i_rising, rising).sum() / cycles),
+            float(_energies(t, ones, i_falling, falling).sum() / cycles))
+
+
+def _window_start(t, f0, cycles):
+    period = 1.0 / f0
+    start = t[-1] - cycles * period
+    if start < t[0] - EDGE_TOLERANCE * period:
+        raise MeasureError(
+            f"the record holds {(t[-1] - t[0]) / period:.3g} periods of {f0!r} Hz, {cycles} requested"
+        )
+    return max(start, t[0])
 
 
 def _pair(t, v, i):

@@ -103,3 +103,112 @@ def test_refuses_missing_or_garbled_input():
         power.window_energy(t, v, v, [0.0, PERIOD])
     with pytest.raises(MeasureError):
         power.crossings(t, v, "half")
+
+
+def trapezoid(t, rise=(0.10, 0.25), fall=(0.55, 0.70), low=0.0, high=1.2):
+    # a switch gate: low, a rise, high, a fall and low again in each period
+    phase = np.mod(t * F0, 1.0)
+    up = np.clip((phase - rise[0]) / (rise[1] - rise[0]), 0.0, 1.0)
+    down = np.clip((phase - fall[0]) / (fall[1] - fall[0]), 0.0, 1.0)
+    return low + (high - low) * (up - down)
+
+
+def pulse(t, span, peak):
+    # a triangle of the given peak across a span of each period
+    phase = np.mod(t * F0, 1.0)
+    middle = 0.5 * (span[0] + span[1])
+    half = 0.5 * (span[1] - span[0])
+    return peak * np.clip(1.0 - np.abs(phase - middle) / half, 0.0, None)
+
+
+def gate_currents(t):
+    # the nmos carries 3 mA across the rise and 10 mA across the fall, the pmos 8 mA and 1 mA
+    nmos = pulse(t, (0.10, 0.25), 3e-3) + pulse(t, (0.55, 0.70), 10e-3)
+    pmos = pulse(t, (0.10, 0.25), 8e-3) + pulse(t, (0.55, 0.70), 1e-3)
+    return nmos, pmos
+
+
+def test_edge_phases_of_a_sine():
+    # troughs at 3/4 and peaks at 1/4 of each period
+    t = uneven_grid(6.0, points_per_period=400)
+    v = np.sin(OMEGA * t)
+    rising, falling = power.edge_phases(t, v, F0, 3)
+    start = t[-1] - 3 * PERIOD
+    np.testing.assert_allclose(rising * F0, [[start * F0, 3.25], [3.75, 4.25], [4.75, 5.25], [5.75, 6.0]], atol=5e-3)
+    np.testing.assert_allclose(falling * F0, [[3.25, 3.75], [4.25, 4.75], [5.25, 5.75]], atol=5e-3)
+    assert np.sum(np.diff(rising)) + np.sum(np.diff(falling)) == pytest.approx(3 * PERIOD, rel=1e-12)
+
+
+def test_edge_phases_swap_with_the_sign():
+    t = uneven_grid(6.0, points_per_period=400)
+    v = np.sin(OMEGA * t)
+    rising, falling = power.edge_phases(t, v, F0, 3)
+    inverted_rising, inverted_falling = power.edge_phases(t, -v, F0, 3)
+    np.testing.assert_allclose(inverted_rising, falling, atol=5e-3 * PERIOD)
+    np.testing.assert_allclose(inverted_falling, rising, atol=5e-3 * PERIOD)
+
+
+def test_edge_charges_of_a_gate():
+    # 3 mA over 0.15 periods while the gate rises, 1 mA over 0.15 periods while it falls
+    t = uneven_grid(8.0, points_per_period=500)
+    v = trapezoid(t)
+    nmos, pmos = gate_currents(t)
+    rising, falling = power.edge_charges(t, v, nmos, pmos, F0, 3)
+    print(f"power: edge charges {rising:.4g} C rising, {falling:.4g} C falling")
+    assert rising == pytest.approx(0.5 * 3e-3 * 0.15 * PERIOD, rel=1e-3)
+    assert falling == pytest.approx(0.5 * 1e-3 * 0.15 * PERIOD, rel=1e-3)
+
+
+def test_edge_charges_in_both_orders():
+    # swapped currents or an inverted gate give the charging currents instead
+    t = uneven_grid(8.0, points_per_period=500)
+    v = trapezoid(t)
+    nmos, pmos = gate_currents(t)
+    rising, falling = power.edge_charges(t, v, pmos, nmos, F0, 3)
+    assert rising == pytest.approx(0.5 * 8e-3 * 0.15 * PERIOD, rel=1e-3)
+    assert falling == pytest.approx(0.5 * 10e-3 * 0.15 * PERIOD, rel=1e-3)
+    rising, falling = power.edge_charges(t, -v, nmos, pmos, F0, 3)
+    assert rising == pytest.approx(0.5 * 10e-3 * 0.15 * PERIOD, rel=1e-3)
+    assert falling == pytest.approx(0.5 * 8e-3 * 0.15 * PERIOD, rel=1e-3)
+
+
+def test_edge_charges_keep_the_sign_of_the_current():
+    t = uneven_grid(8.0, points_per_period=500)
+    v = trapezoid(t)
+    nmos, pmos = gate_currents(t)
+    rising, falling = power.edge_charges(t, v, -nmos, -pmos, F0, 3)
+    assert rising == pytest.approx(-0.5 * 3e-3 * 0.15 * PERIOD, rel=1e-3)
+    assert falling == pytest.approx(-0.5 * 1e-3 * 0.15 * PERIOD, rel=1e-3)
+
+
+def test_edge_charges_refuse_missing_or_garbled_input():
+    t = uneven_grid(8.0, points_per_period=500)
+    v = trapezoid(t)
+    nmos, pmos = gate_currents(t)
+    with pytest.raises(MeasureError):
+        power.edge_charges(t, v, None, pmos, F0, 3)
+    with pytest.raises(MeasureError):
+        power.edge_charges(t, None, nmos, pmos, F0, 3)
+    with pytest.raises(MeasureError):
+        power.edge_charges(t, v, nmos, pmos[:-1], F0, 3)
+    broken = nmos.copy()
+    broken[100] = np.inf
+    with pytest.raises(MeasureError):
+        power.edge_charges(t, v, broken, pmos, F0, 3)
+    with pytest.raises(MeasureError, match="no edges"):
+        power.edge_charges(t, np.full(t.size, 1.2), nmos, pmos, F0, 3)
+    with pytest.raises(MeasureError, match="6 times in 3 periods"):
+        power.edge_charges(t, v, nmos, pmos, F0 / 2, 3)
+    with pytest.raises(MeasureError, match="times in 3 periods"):
+        power.edge_charges(t, v, nmos, pmos, 2 * F0, 3)
+    with pytest.raises(MeasureError):
+        power.edge_charges(t, v, nmos, pmos, F0, 9)
+    with pytest.raises(MeasureError):
+        power.edge_charges(t, v, nmos, pmos, F0, 0)
+
+    # a glitch through the middle level in the window
+    glitched = v.copy()
+    inside = np.flatnonzero(np.mod(t * F0, 1.0) > 0.85)
+    glitched[inside[-3]] = 1.0
+    with pytest.raises(MeasureError, match="4 times in 3 periods"):
+        power.edge_charges(t, glitched, nmos, pmos, F0, 3)
