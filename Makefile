@@ -50,7 +50,7 @@ ramp: build
 power: build
 	rm -rf build/power
 	signoff sim scripts/power.toml power --corner tt --out build/power > build/power.log 2>&1 || { tail -20 build/power.log; exit 1; }
-	grep "_mw = " build/power/spec/power/tt/command.log
+	grep -E "_(mw|pct) = " build/power/spec/power/tt/command.log
 	cp build/power/spec/power/tt/power_table.csv doc/power_tt.csv
 
 # datasheet plots from the CI run's folders and the ramp

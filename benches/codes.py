@@ -3,6 +3,7 @@
 
 import functools
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from bowdac_measure import MeasureError, acpr, linearity, model, rf, testmode, waveform
+from bowdac_measure.power import edge_charges
 
 F0 = 2.4e9
 CODES = [31, 0, 4, 8, 12, 16, 20, 24, 28]
@@ -36,6 +38,9 @@ RAMP_WORKERS = 8
 # codes at which each segment's last cell is on, for the power table by block
 POWER_CODES = [0, 8, 16, 24, 31]
 POWER_SUPPLIES = {"clkrx": "vrx", "drivers": "vdrivers", "final": "vfinal"}
+
+# final-inverter devices of a switch cell, by model and the supply on their source
+FINAL_DEVICES = {"pmos": ("sg13_lv_pmos", "vdrv"), "nmos": ("sg13_lv_nmos", "vss")}
 
 # ACPR stimulus
 OFDM_SEED = 1
@@ -76,6 +81,92 @@ def probe(cell, net):
     return form.format(cell=cell, net=net)
 
 
+def subckt_span(lines, name):
+    """First and last line of a subcircuit's body."""
+    start = next((n for n, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]), None)
+    if start is None:
+        raise MeasureError(f"the netlist has no subcircuit {name}")
+    end = next((n for n in range(start + 1, len(lines)) if lines[n].lower().startswith(".ends")), None)
+    if end is None:
+        raise MeasureError(f"subcircuit {name} has no .ends")
+    return start + 1, end
+
+
+def rewire_finals(body, cells, suffix):
+    """Put a 0 V source between each final inverter's source terminal and its supply.
+
+    cells maps a cell to its (input, output) nets, and suffix names that cell's sources and nets."""
+    wanted = {nets: cell for cell, nets in cells.items()}
+    counts = {cell: {kind: 0 for kind in FINAL_DEVICES} for cell in cells}
+    result = []
+    for line in body:
+        tokens = line.split()
+        kind = next((kind for kind, (model, _) in FINAL_DEVICES.items()
+                     if tokens[:1] and tokens[0][:1].lower() == "x" and tokens[5:6] == [model]), None)
+        if kind is None:
+            result.append(line)
+            continue
+        supply = FINAL_DEVICES[kind][1]
+        drain, gate, source = tokens[1:4]
+        ends = {drain, source}
+        cell = next((cell for (feed, output), cell in wanted.items()
+                     if gate == feed and ends == {output, supply}), None)
+        if cell is None:
+            result.append(line)
+            continue
+        counts[cell][kind] += 1
+        side = 1 if drain == supply else 3
+        tokens[side] = f"diag_{kind[0]}f{suffix(cell)}"
+        result.append(" ".join(tokens))
+
+    # sources last, each once a cell, positive toward vss
+    for cell in cells:
+        missing = [kind for kind, count in counts[cell].items() if count == 0]
+        if missing:
+            raise MeasureError(f"cell {cell} has no final-inverter {' or '.join(missing)} on {cells[cell][0]}")
+        result += [f"vdiag_pf{suffix(cell)} vdrv diag_pf{suffix(cell)} 0",
+                   f"vdiag_nf{suffix(cell)} diag_nf{suffix(cell)} vss 0"]
+    return result
+
+
+def instrument_finals(text, instance="xarray"):
+    """The cells with a 0 V source on each final inverter's pmos and nmos source, and the vectors to write.
+
+    These sources are ideal and belong to the power run's diagnostic copy of the netlist alone.
+    Returns the copy and, for each cell, its switch gate and its pmos and nmos source currents."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    first, last = subckt_span(lines, "array")
+    ports = lines[first - 1].split()[2:]
+    if "vdrv" not in ports or "vss" not in ports:
+        raise MeasureError("the array has no vdrv or vss port")
+    body = lines[first:last]
+    instances = {int(match.group(1)): line for line in body
+                 if (match := re.match(r"xcell(\d+)\s.*\spacell(\s|$)", line, re.I))}
+
+    # The schematic array holds pacell instances, the extracted one flat devices on xcellN_ nets.
+    if instances:
+        start, end = subckt_span(lines, "pacell")
+        if not {"dr", "vdrv", "vss"} <= set(lines[start - 1].split()[2:]):
+            raise MeasureError("pacell has no dr, vdrv or vss port")
+        lines[start:end] = rewire_finals(lines[start:end], {"pacell": ("dr", "gate")}, lambda cell: "")
+        finals = {cell: (f"v({instance}.xcell{cell}.gate)", f"i(v.{instance}.xcell{cell}.vdiag_pf)",
+                         f"i(v.{instance}.xcell{cell}.vdiag_nf)") for cell in sorted(instances)}
+    else:
+        cells = sorted(int(port[2:]) for port in ports if re.fullmatch(r"dr\d+", port))
+        if not cells:
+            raise MeasureError("the array has neither pacell instances nor dr ports")
+        lines[first:last] = rewire_finals(body, {cell: (f"dr{cell}", f"xcell{cell}_gate") for cell in cells}, str)
+        finals = {cell: (f"v({instance}.xcell{cell}_gate)", f"i(v.{instance}.vdiag_pf{cell})",
+                         f"i(v.{instance}.vdiag_nf{cell})") for cell in cells}
+    header = "* diagnostic copy of the cells, 0 V sources on the final inverters' sources for the power run"
+    return "\n".join([header] + lines) + "\n", finals
+
+
 def stress_header(folder):
     """Fast process at 85 C with the highest supplies, which no locked corner holds."""
     models = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
@@ -110,7 +201,7 @@ def core_lines(split):
     ]
 
 
-def deck(code, env, split=False):
+def deck(code, env, split=False, extra=()):
     lines = [
         f"* codes testbench, code {code}",
         f".include {env['SIGNOFF_HEADER']}",
@@ -151,7 +242,7 @@ def deck(code, env, split=False):
     ]
     probes = ["v(out)", "v(drain)", "i(vdd)", "v(vcas)", "i(vvpa)"]
     if split:
-        probes += [f"i({source})" for source in POWER_SUPPLIES.values()]
+        probes += [f"i({source})" for source in POWER_SUPPLIES.values()] + list(extra)
     else:
         for k in PROBED:
             probes += [probe(k, "mid"), probe(k, "tail"), probe(k, "gate")]
@@ -159,9 +250,9 @@ def deck(code, env, split=False):
     return "\n".join(lines)
 
 
-def simulate(code, env, folder, split=False):
+def simulate(code, env, folder, split=False, extra=()):
     path = folder / f"code{code}.sp"
-    path.write_text(deck(code, env, split))
+    path.write_text(deck(code, env, split, extra))
     log_path = folder / f"code{code}.log"
 
     # reap ngspice here, so that its own CPU time is known when runs go in parallel
@@ -344,23 +435,75 @@ def block_power(supplies):
     return rows
 
 
+def crowbar_rows(crowbar):
+    """Crowbar power of the final inverters by segment and in all, in W, from each cell's figure."""
+    cells = list(range(POWER_CODES[-1]))
+    if sorted(crowbar) != cells:
+        raise MeasureError(f"crowbar figures for cells {sorted(crowbar)}, expected 0 to {cells[-1]}")
+    rows = []
+    for segment, (low, high) in enumerate(zip(POWER_CODES, POWER_CODES[1:]), start=1):
+        rows.append((f"segment {segment} final inverters crowbar", sum(crowbar[cell] for cell in range(low, high))))
+    rows.append(("final inverters crowbar", sum(crowbar.values())))
+    return rows
+
+
+def final_crowbar(table, vectors, vdd):
+    """Crowbar power of one final inverter in W: its nmos current while the switch gate rises and its pmos
+    current while the gate falls, each from the source terminal, as vdd times the charge a period."""
+    t = waveform.column(table, "time")
+    gate, pmos, nmos = (waveform.column(table, name) for name in vectors)
+
+    # Both sources carry the switch gate's charge toward vss over a period, so a mean of either
+    # that is not positive means the cell did not switch or a source is wired backwards.
+    for name, current in (("pmos", pmos), ("nmos", nmos)):
+        mean = rf.mean_over(t, current, F0, WINDOW)
+        if mean <= 0:
+            raise MeasureError(f"the {name} source current {vectors[1 if name == 'pmos' else 2]} "
+                               f"has a mean of {mean:.3g} A toward vss")
+    rising, falling = edge_charges(t, gate, nmos, pmos, F0, WINDOW)
+    return vdd * F0 * (rising + falling)
+
+
 def power(env, folder, vdd):
     """Driver and clock power by block at code 31, from the leaves on supplies of their own."""
+    text, finals = instrument_finals(netlist_text())
+    diagnostic = folder / "cells_diagnostic.spice"
+    diagnostic.write_text(text)
+    env = dict(env, SIGNOFF_NETLIST=str(diagnostic))
+    log(f"codes: {len(finals)} final inverters sensed in {diagnostic}")
+
     def one(code):
         log(f"codes: power run at code {code}")
-        table = simulate(code, env, folder, split=True)
+        extra = [name for vectors in finals.values() for name in vectors] if code == POWER_CODES[-1] else []
+        table = simulate(code, env, folder, split=True, extra=extra)
         t = waveform.column(table, "time")
-        return code, {block: -vdd * rf.mean_over(t, waveform.column(table, f"i({source})"), F0, WINDOW)
-                      for block, source in POWER_SUPPLIES.items()}
+        supplies = {block: -vdd * rf.mean_over(t, waveform.column(table, f"i({source})"), F0, WINDOW)
+                    for block, source in POWER_SUPPLIES.items()}
+        crowbar = {cell: final_crowbar(table, vectors, vdd) for cell, vectors in finals.items()} if extra else {}
+        return code, (supplies, crowbar)
 
     with ThreadPoolExecutor(max_workers=RAMP_WORKERS) as pool:
-        supplies = dict(pool.map(one, POWER_CODES))
+        runs = dict(pool.map(one, POWER_CODES))
+    supplies = {code: run[0] for code, run in runs.items()}
+    rows = block_power(supplies)
+    extra_rows = crowbar_rows(runs[POWER_CODES[-1]][1])
+
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
-    lines = [f"# driver and clock power by block at code 31, {corner}, written by benches/codes.py --power (make power)",
+    lines = [f"# driver and clock power by block at code 31, {corner}, written by benches/codes.py --power (make power); "
+             "the crowbar rows are part of the final inverters' rows and not of the total",
              "block,power_mw"]
-    for block, watts in block_power(supplies):
+    for block, watts in rows + extra_rows:
         lines.append(f"{block},{1e3 * watts:.4g}")
         print(f"{block.replace(' ', '_')}_mw = {1e3 * watts:.6g}")
+
+    # crowbar as a share of the final inverters' power
+    finals_watts = dict(rows)
+    finals_watts["final inverters"] = sum(watts for block, watts in rows if block.endswith(" final inverters"))
+    for block, watts in extra_rows:
+        whole = finals_watts[block.removesuffix(" crowbar")]
+        if whole <= 0:
+            raise MeasureError(f"{block.removesuffix(' crowbar')} draw {1e3 * whole:.3g} mW")
+        print(f"{block.replace(' ', '_')}_pct = {100 * watts / whole:.4g}")
     (folder / "power_table.csv").write_text("\n".join(lines) + "\n")
 
 

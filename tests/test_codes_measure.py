@@ -131,3 +131,136 @@ def test_block_power_refuses_a_missing_code():
     supplies = {code: {"clkrx": 1e-3, "drivers": 1e-3, "final": 1e-3} for code in (0, 8, 16, 31)}
     with pytest.raises(MeasureError, match="24"):
         codes.block_power(supplies)
+
+
+FLAT_ARRAY = """* extracted
+.subckt array dr0 dr1 drain vcas vdrv vss
+XM1 vss dr0 xcell0_gate vss sg13_lv_nmos w=1.7e-06 l=0.13u ng=10
+XM2 vdrv dr0 xcell0_gate vdrv sg13_lv_pmos w=2e-06 l=0.13u ng=10
+XM3 xcell1_gate dr1 vss vss sg13_lv_nmos w=1.7e-06 l=0.13u
++ ng=10
+XM4 xcell1_gate dr1 vdrv vdrv sg13_lv_pmos w=2e-06 l=0.13u ng=10
+
+XM5 vss xcell0_gate xcell0_mid vss sg13_lv_nmos w=1.2e-05 l=0.13u ng=10
+Cw1 dr0 xcell0_gate 1.2e-15
+.ends array
+"""
+
+SCHEMATIC_ARRAY = """.subckt pacell dr drain vcas vdrv vss n=4
+xpf gate dr vdrv vdrv sg13_lv_pmos w={0.2u*n} l=0.13u ng={n}
+xnf gate dr vss vss sg13_lv_nmos w={0.17u*n} l=0.13u ng={n}
+xsw mid gate vss vss sg13_lv_nmos w={1.2u*n} l=0.13u ng={n}
+.ends pacell
+.subckt array dr0 dr1 drain vcas vdrv vss
+xcell0 dr0 drain vcas vdrv vss pacell n=10
+xcell1 dr1 drain vcas vdrv vss pacell n=15
+.ends array
+"""
+
+
+def test_finals_sensed_in_the_extracted_array():
+    print("codes measure: 0 V sources on the extracted final inverters' sources, either terminal order")
+    codes = load_codes()
+    text, finals = codes.instrument_finals("* drivers\n" + FLAT_ARRAY)
+    lines = text.splitlines()
+    assert lines[0].startswith("* diagnostic copy")
+    assert "XM1 diag_nf0 dr0 xcell0_gate vss sg13_lv_nmos w=1.7e-06 l=0.13u ng=10" in lines
+    assert "XM2 diag_pf0 dr0 xcell0_gate vdrv sg13_lv_pmos w=2e-06 l=0.13u ng=10" in lines
+    assert "XM3 xcell1_gate dr1 diag_nf1 vss sg13_lv_nmos w=1.7e-06 l=0.13u ng=10" in lines
+    assert "XM4 xcell1_gate dr1 diag_pf1 vdrv sg13_lv_pmos w=2e-06 l=0.13u ng=10" in lines
+    assert "XM5 vss xcell0_gate xcell0_mid vss sg13_lv_nmos w=1.2e-05 l=0.13u ng=10" in lines
+    for cell in (0, 1):
+        assert f"vdiag_pf{cell} vdrv diag_pf{cell} 0" in lines
+        assert f"vdiag_nf{cell} diag_nf{cell} vss 0" in lines
+    assert lines.index(f"vdiag_nf1 diag_nf1 vss 0") < lines.index(".ends array")
+    assert finals == {
+        0: ("v(xarray.xcell0_gate)", "i(v.xarray.vdiag_pf0)", "i(v.xarray.vdiag_nf0)"),
+        1: ("v(xarray.xcell1_gate)", "i(v.xarray.vdiag_pf1)", "i(v.xarray.vdiag_nf1)"),
+    }
+
+
+def test_finals_sensed_in_the_schematic_array():
+    print("codes measure: 0 V sources on the final inverters' sources inside pacell")
+    codes = load_codes()
+    text, finals = codes.instrument_finals(SCHEMATIC_ARRAY)
+    lines = text.splitlines()
+    assert "xpf gate dr diag_pf vdrv sg13_lv_pmos w={0.2u*n} l=0.13u ng={n}" in lines
+    assert "xnf gate dr diag_nf vss sg13_lv_nmos w={0.17u*n} l=0.13u ng={n}" in lines
+    assert "xsw mid gate vss vss sg13_lv_nmos w={1.2u*n} l=0.13u ng={n}" in lines
+    assert lines.index("vdiag_pf vdrv diag_pf 0") < lines.index(".ends pacell")
+    assert finals[1] == ("v(xarray.xcell1.gate)", "i(v.xarray.xcell1.vdiag_pf)", "i(v.xarray.xcell1.vdiag_nf)")
+    assert sorted(finals) == [0, 1]
+
+
+@pytest.mark.parametrize("device", ["XM1", "XM4"])
+def test_finals_refuse_a_missing_device(device):
+    print(f"codes measure: an array without {device} must fail")
+    codes = load_codes()
+    text = "\n".join(line for line in FLAT_ARRAY.splitlines() if not line.startswith(device))
+    with pytest.raises(MeasureError, match="no final-inverter"):
+        codes.instrument_finals(text)
+    with pytest.raises(MeasureError, match="no final-inverter"):
+        codes.instrument_finals(SCHEMATIC_ARRAY.replace("xnf gate dr vss", "xnf gate dr vdd"))
+    with pytest.raises(MeasureError, match="no subcircuit array"):
+        codes.instrument_finals(FLAT_ARRAY.replace("subckt array", "subckt other"))
+    with pytest.raises(MeasureError, match="no subcircuit pacell"):
+        codes.instrument_finals(SCHEMATIC_ARRAY.replace("subckt pacell", "subckt other"))
+
+
+def final_table(nmos_rise, pmos_fall, sign=1.0):
+    # 12 cycles of a gate with 50 ps edges, the nmos and pmos carrying the charging current of the other's edge
+    t = np.sort(np.concatenate([np.linspace(0, 12 / F0, 6001), np.linspace(1e-13, 12 / F0 - 1e-13, 555)]))
+    share = (t * F0) % 1.0
+    rise, fall = (0.1, 0.1 + 50e-12 * F0), (0.6, 0.6 + 50e-12 * F0)
+
+    def triangle(span, peak):
+        middle, half = 0.5 * (span[0] + span[1]), 0.5 * (span[1] - span[0])
+        return peak * np.clip(1 - np.abs(share - middle) / half, 0, None)
+
+    return {
+        "time": t,
+        "v(xarray.xcell3_gate)": 1.2 * np.interp(share, [0, rise[0], rise[1], fall[0], fall[1], 1], [0, 0, 1, 1, 0, 0]),
+        "i(v.xarray.vdiag_pf3)": sign * (triangle(rise, 6e-3) + triangle(fall, pmos_fall)),
+        "i(v.xarray.vdiag_nf3)": sign * (triangle(rise, nmos_rise) + triangle(fall, 6e-3)),
+    }
+
+
+@pytest.mark.parametrize("nmos_rise, pmos_fall", [(2e-3, 0.5e-3), (0.5e-3, 2e-3)])
+def test_final_crowbar_known_answer(nmos_rise, pmos_fall):
+    print(f"codes measure: crowbar of {nmos_rise * 1e3} mA while the gate rises and {pmos_fall * 1e3} mA while it falls")
+    codes = load_codes()
+    vectors = ("v(xarray.xcell3_gate)", "i(v.xarray.vdiag_pf3)", "i(v.xarray.vdiag_nf3)")
+    watts = codes.final_crowbar(final_table(nmos_rise, pmos_fall), vectors, vdd=1.2)
+    charge = 0.5 * (nmos_rise + pmos_fall) * 50e-12
+    assert watts == pytest.approx(1.2 * F0 * charge, rel=2e-3)
+
+
+def test_final_crowbar_refuses_reversed_or_missing_currents():
+    print("codes measure: reversed or missing final-inverter currents must fail")
+    codes = load_codes()
+    vectors = ("v(xarray.xcell3_gate)", "i(v.xarray.vdiag_pf3)", "i(v.xarray.vdiag_nf3)")
+    with pytest.raises(MeasureError, match="toward vss"):
+        codes.final_crowbar(final_table(2e-3, 0.5e-3, sign=-1.0), vectors, vdd=1.2)
+    broken = final_table(2e-3, 0.5e-3)
+    del broken["i(v.xarray.vdiag_nf3)"]
+    with pytest.raises(MeasureError):
+        codes.final_crowbar(broken, vectors, vdd=1.2)
+    flat = final_table(2e-3, 0.5e-3)
+    flat["v(xarray.xcell3_gate)"] = np.zeros_like(flat["time"])
+    with pytest.raises(MeasureError, match="no edges"):
+        codes.final_crowbar(flat, vectors, vdd=1.2)
+
+
+def test_crowbar_rows_by_segment():
+    print("codes measure: crowbar rows summed over each segment's cells")
+    codes = load_codes()
+    crowbar = {cell: (1 + cell) * 1e-6 for cell in range(31)}
+    rows = dict(codes.crowbar_rows(crowbar))
+    assert [rows[f"segment {k} final inverters crowbar"] for k in range(1, 5)] == pytest.approx(
+        [36e-6, 100e-6, 164e-6, 196e-6])
+    assert rows["final inverters crowbar"] == pytest.approx(496e-6)
+    del crowbar[24]
+    with pytest.raises(MeasureError, match="cells"):
+        codes.crowbar_rows(crowbar)
+    with pytest.raises(MeasureError, match="cells"):
+        codes.crowbar_rows({cell: 1e-6 for cell in range(32)})
