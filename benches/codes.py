@@ -42,6 +42,13 @@ POWER_SUPPLIES = {"clkrx": "vrx", "drivers": "vdrivers", "final": "vfinal"}
 # final-inverter devices of a switch cell, by model and the supply on their source
 FINAL_DEVICES = {"pmos": ("sg13_lv_pmos", "vdrv"), "nmos": ("sg13_lv_nmos", "vss")}
 
+# The run with the final inverters sensed must draw what the plain run at code 31 does, within this share.
+SENSED_AGREEMENT_PCT = 1.0
+
+# Step the sensed run at 1 ps at most. At 8 ps each switch-gate edge holds only a few points, and the
+# crowbar, a small part of the edge currents, read 2 uW in all against 51 uW at 1 ps and 52 uW at 0.5 ps.
+SENSED_MAX_STEP = "1p"
+
 # ACPR stimulus
 OFDM_SEED = 1
 CODE_RATE = 600e6
@@ -201,9 +208,9 @@ def core_lines(split):
     ]
 
 
-def deck(code, env, split=False, extra=()):
+def deck(code, env, split=False, sensed=()):
     lines = [
-        f"* codes testbench, code {code}",
+        f"* codes testbench, code {code}" + (", final inverters sensed" if sensed else ""),
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'cells/bowdac_core.sp'}",
@@ -211,6 +218,13 @@ def deck(code, env, split=False, extra=()):
         f".include {ROOT / 'benches/sources.inc'}",
         f".include {STDCELLS}",
         ".option method=gear reltol=1e-3",
+    ]
+
+    # The sensing sources carry picoamperes while a final device is off, which keeps KLU's first
+    # time step from converging at the default abstol, so currents converge to 0.1 nA instead.
+    if sensed:
+        lines += [".option abstol=1e-10"]
+    lines += [
         "",
         "* supplies, clock and load",
         "vdd vdd 0 {vdd}",
@@ -234,7 +248,8 @@ def deck(code, env, split=False, extra=()):
         "",
         *core_lines(split),
         "",
-        f".tran 2p {(OFF_CYCLES if code == 0 else CYCLES) / F0:.6e} 0 {MAX_STEP}",
+        f".tran {SENSED_MAX_STEP if sensed else '2p'} {(OFF_CYCLES if code == 0 else CYCLES) / F0:.6e} 0 "
+        f"{SENSED_MAX_STEP if sensed else MAX_STEP}",
         ".control",
         "run",
         "set wr_singlescale",
@@ -242,29 +257,33 @@ def deck(code, env, split=False, extra=()):
     ]
     probes = ["v(out)", "v(drain)", "i(vdd)", "v(vcas)", "i(vvpa)"]
     if split:
-        probes += [f"i({source})" for source in POWER_SUPPLIES.values()] + list(extra)
+        probes += [f"i({source})" for source in POWER_SUPPLIES.values()] + list(sensed)
     else:
         for k in PROBED:
             probes += [probe(k, "mid"), probe(k, "tail"), probe(k, "gate")]
-    lines += [f"wrdata code{code}.txt " + " ".join(probes), ".endc", ".end", ""]
+    lines += [f"wrdata {stem(code, sensed)}.txt " + " ".join(probes), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(code, env, folder, split=False, extra=()):
-    path = folder / f"code{code}.sp"
-    path.write_text(deck(code, env, split, extra))
-    log_path = folder / f"code{code}.log"
+def stem(code, sensed=()):
+    return f"code{code}_sensed" if sensed else f"code{code}"
+
+
+def simulate(code, env, folder, split=False, sensed=()):
+    path = folder / f"{stem(code, sensed)}.sp"
+    path.write_text(deck(code, env, split, sensed))
+    log_path = folder / f"{stem(code, sensed)}.log"
 
     # reap ngspice here, so that its own CPU time is known when runs go in parallel
     with open(log_path, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    CPU_SECONDS[code] = usage.ru_utime + usage.ru_stime
+    CPU_SECONDS[code if not sensed else stem(code, sensed)] = usage.ru_utime + usage.ru_stime
     text = log_path.read_text()
     if process.returncode != 0 or "Timestep too small" in text or "simulation(s) aborted" in text:
         raise SystemExit(f"codes: ngspice failed at code {code}; see {log_path}")
-    return waveform.read_table(folder / f"code{code}.txt")
+    return waveform.read_table(folder / f"{stem(code, sensed)}.txt")
 
 
 def measure(table, vdd, vpa):
@@ -464,29 +483,52 @@ def final_crowbar(table, vectors, vdd):
     return vdd * F0 * (rising + falling)
 
 
+def check_sensed(plain, sensed):
+    """Refuse a sensed run that draws from any supply more than SENSED_AGREEMENT_PCT away from the plain one."""
+    for block, watts in plain.items():
+        if block not in sensed:
+            raise MeasureError(f"the sensed run has no {block} supply")
+        shift = 100 * (sensed[block] - watts) / watts
+        log(f"codes: {block} supply {1e3 * watts:.4f} mW, {1e3 * sensed[block]:.4f} mW with the finals sensed ({shift:+.3f} %)")
+        if abs(shift) > SENSED_AGREEMENT_PCT:
+            raise MeasureError(f"the {block} supply moves {shift:+.2f} % with the final inverters sensed, "
+                               f"more than {SENSED_AGREEMENT_PCT} %")
+
+
 def power(env, folder, vdd):
     """Driver and clock power by block at code 31, from the leaves on supplies of their own."""
     text, finals = instrument_finals(netlist_text())
     diagnostic = folder / "cells_diagnostic.spice"
     diagnostic.write_text(text)
-    env = dict(env, SIGNOFF_NETLIST=str(diagnostic))
-    log(f"codes: {len(finals)} final inverters sensed in {diagnostic}")
+    sensed = [name for vectors in finals.values() for name in vectors]
+    full = POWER_CODES[-1]
+
+    def supplies_of(table):
+        t = waveform.column(table, "time")
+        return {block: -vdd * rf.mean_over(t, waveform.column(table, f"i({source})"), F0, WINDOW)
+                for block, source in POWER_SUPPLIES.items()}
 
     def one(code):
         log(f"codes: power run at code {code}")
-        extra = [name for vectors in finals.values() for name in vectors] if code == POWER_CODES[-1] else []
-        table = simulate(code, env, folder, split=True, extra=extra)
-        t = waveform.column(table, "time")
-        supplies = {block: -vdd * rf.mean_over(t, waveform.column(table, f"i({source})"), F0, WINDOW)
-                    for block, source in POWER_SUPPLIES.items()}
-        crowbar = {cell: final_crowbar(table, vectors, vdd) for cell, vectors in finals.items()} if extra else {}
-        return code, (supplies, crowbar)
+        return supplies_of(simulate(code, env, folder, split=True))
 
-    with ThreadPoolExecutor(max_workers=RAMP_WORKERS) as pool:
-        runs = dict(pool.map(one, POWER_CODES))
-    supplies = {code: run[0] for code, run in runs.items()}
+    def crowbar_run():
+        log(f"codes: power run at code {full} with {len(finals)} final inverters sensed in {diagnostic}")
+        table = simulate(full, dict(env, SIGNOFF_NETLIST=str(diagnostic)), folder, split=True, sensed=sensed)
+        t = waveform.column(table, "time")
+        through_pmos = sum(vdd * rf.mean_over(t, waveform.column(table, vectors[1]), F0, WINDOW) for vectors in finals.values())
+        log(f"codes: the final pmos sources carry {1e3 * through_pmos:.4f} mW")
+        return supplies_of(table), {cell: final_crowbar(table, vectors, vdd) for cell, vectors in finals.items()}
+
+    # Five workers, so that the sensed run starts once code 0, the shortest, is done.
+    with ThreadPoolExecutor(max_workers=len(POWER_CODES)) as pool:
+        plain = {code: pool.submit(one, code) for code in POWER_CODES}
+        extra = pool.submit(crowbar_run)
+        supplies = {code: future.result() for code, future in plain.items()}
+        sensed_supplies, crowbar = extra.result()
+    check_sensed(supplies[full], sensed_supplies)
     rows = block_power(supplies)
-    extra_rows = crowbar_rows(runs[POWER_CODES[-1]][1])
+    extra_rows = crowbar_rows(crowbar)
 
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
     lines = [f"# driver and clock power by block at code 31, {corner}, written by benches/codes.py --power (make power); "

@@ -264,3 +264,32 @@ def test_crowbar_rows_by_segment():
         codes.crowbar_rows(crowbar)
     with pytest.raises(MeasureError, match="cells"):
         codes.crowbar_rows({cell: 1e-6 for cell in range(32)})
+
+
+@pytest.mark.parametrize("shift", [1.02, 0.98])
+def test_sensed_run_must_agree_with_the_plain_one(shift):
+    print(f"codes measure: a sensed run drawing {shift} times the plain final supply must fail")
+    codes = load_codes()
+    plain = {"clkrx": 0.25e-3, "drivers": 5.4e-3, "final": 5.3e-3}
+    codes.check_sensed(plain, {block: watts * 1.005 for block, watts in plain.items()})
+    with pytest.raises(MeasureError, match="final supply moves"):
+        codes.check_sensed(plain, dict(plain, final=plain["final"] * shift))
+    with pytest.raises(MeasureError, match="no drivers"):
+        codes.check_sensed(plain, {"clkrx": 0.25e-3, "final": 5.3e-3})
+
+
+def test_sensed_deck_leaves_the_plain_one_alone():
+    print("codes measure: only the sensed deck loosens abstol and writes the sensed vectors")
+    codes = load_codes()
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells_diagnostic.spice"}
+    plain = codes.deck(31, env, split=True).splitlines()
+    sensed = codes.deck(31, env, split=True, sensed=["v(xarray.xcell0_gate)", "i(v.xarray.vdiag_pf0)"]).splitlines()
+    assert not any("abstol" in line for line in plain)
+    assert ".option abstol=1e-10" in sensed
+    assert plain[-3] == "wrdata code31.txt v(out) v(drain) i(vdd) v(vcas) i(vvpa) i(vrx) i(vdrivers) i(vfinal)"
+    assert sensed[-3] == plain[-3].replace("code31.txt", "code31_sensed.txt") + " v(xarray.xcell0_gate) i(v.xarray.vdiag_pf0)"
+    stop = f"{codes.CYCLES / codes.F0:.6e}"
+    assert f".tran 1p {stop} 0 1p" in sensed
+    assert f".tran 2p {stop} 0 {codes.MAX_STEP}" in plain
+    differ = [(one, other) for one, other in zip([line for line in sensed if "abstol" not in line], plain) if one != other]
+    assert [one for one, _ in differ] == [sensed[0], f".tran 1p {stop} 0 1p", sensed[-3]]
