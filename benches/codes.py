@@ -468,7 +468,10 @@ def crowbar_rows(crowbar):
 
 def final_crowbar(table, vectors, vdd):
     """Crowbar power of one final inverter in W: its nmos current while the switch gate rises and its pmos
-    current while the gate falls, each from the source terminal, as vdd times the charge a period."""
+    current while the gate falls, each from the source terminal, as vdd times the charge a period.
+
+    The source terminals also carry part of each device's own gate charge, which flows against the
+    crowbar while dr swings, so the figure reads below the crowbar in the channel alone."""
     t = waveform.column(table, "time")
     gate, pmos, nmos = (waveform.column(table, name) for name in vectors)
 
