@@ -35,7 +35,7 @@ which keeps the output phase within a few degrees over the codes.
 
 The clock is received from 50 ohm by a self-biased inverter, gated by
 ``hold`` and fanned out to a NAND2 and a two-inverter taper per cell. The
-switch gate is high for 47.9 to 51.2 % of the period at every corner.
+switch gate is high for 47.4 to 49.0 % of the period at every corner.
 
 The core is drawn as three leaves in Magic from the kit's device generators,
 each checked for DRC and LVS and extracted on its own: the receiver, the
@@ -189,7 +189,7 @@ to none at once.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit 88d8e9b (``signoff run``
+Every figure below comes from the CI run of commit 7c8e766 (``signoff run``
 on each configuration in ``.ci/run``), unless it names ``make ramp``. Min
 and max are taken over the four corners of the table below, and typ is the
 tt corner. The source column says what was simulated. "Extracted" means the
@@ -232,33 +232,33 @@ as its synthesised netlist of standard cells, which is not extracted.
      - Source
    * - Output power
      - code 31, 50 ohm
-     - 6.18
-     - 10.33
-     - 12.52
+     - 6.00
+     - 10.28
+     - 12.49
      - dBm
      - at least 9.5
      - extracted
    * - Drain efficiency
      - code 31
-     - 25.6
-     - 35.4
-     - 41.6
+     - 25.2
+     - 35.3
+     - 41.5
      - %
      - at least 30
      - extracted
    * - Drain efficiency
      - code 16
-     - 11.6
+     - 11.4
      - 18.2
-     - 25.3
+     - 25.2
      - %
      - at least 20 (stretch)
      - extracted
    * - Amplitude deviation from the line through zero and full scale
      - codes 0, 4, 8 to 28, 31
-     - 3.15
-     - 3.15
-     - 8.25
+     - 3.00
+     - 3.00
+     - 8.23
      - % of full scale
      - at most 4
      - extracted
@@ -272,8 +272,8 @@ as its synthesised netlist of standard cells, which is not extracted.
      - extracted
    * - Output phase spread
      - codes 4 to 31
-     - 5.9
-     - 5.9
+     - 5.8
+     - 5.8
      - 11.1
      - degrees
      - at most 12
@@ -297,7 +297,7 @@ as its synthesised netlist of standard cells, which is not extracted.
    * - Driver and clock power
      - code 31
      -
-     - 11.80
+     - 11.41
      -
      - mW
      - at most 12
@@ -305,16 +305,16 @@ as its synthesised netlist of standard cells, which is not extracted.
    * - Driver power, drivers and clock tree alone
      - code 31, ``drive``
      -
-     - 5.62
+     - 5.24
      -
      - mW
      - at most 12
      - extracted leaf
    * - Switch-gate duty cycle
      - code 31
-     - 47.9
-     - 49.2
-     - 51.2
+     - 47.4
+     - 49.0
+     - 49.0
      - %
      - 47 to 53
      - extracted
@@ -376,8 +376,8 @@ as its synthesised netlist of standard cells, which is not extracted.
      - extracted leaf
    * - Drain peak
      - every code
-     - 1.21
-     - 1.74
+     - 1.19
+     - 1.73
      - 2.19
      - V
      - at most 3.3
@@ -408,16 +408,16 @@ as its synthesised netlist of standard cells, which is not extracted.
      - extracted
    * - ACPR
      - 16 MHz OFDM-like, 8.1 dB PAPR
-     - -36.4
-     - -36.4
-     - -33.3
+     - -36.7
+     - -36.7
+     - -33.6
      - dBc
      - at most -25
      - model
    * - Model against transistors
      - fundamental amplitude, every simulated code
-     - 0.43
-     - 0.43
+     - 0.41
+     - 0.41
      - 0.72
      - % of full scale
      - at most 3
@@ -432,52 +432,86 @@ as its synthesised netlist of standard cells, which is not extracted.
      - model and extracted
 
 Note that the output power and drain efficiency at code 31 miss their limits
-at ss_hot (6.18 dBm, 25.6 %) and the output power at ss_cold (7.55 dBm), and
-the amplitude deviation misses at ss_hot (6.24 %), ss_cold (5.04 %) and
-ff_cold (8.25 %). The switch's strength moves with process and temperature,
+at ss_hot (6.00 dBm, 25.2 %) and the output power at ss_cold (7.25 dBm), and
+the amplitude deviation misses at ss_hot (5.86 %), ss_cold (4.38 %) and
+ff_cold (8.23 %). The switch's strength moves with process and temperature,
 and one fixed set of segment widths cannot keep the curve straight at both
 ends of the range. A fast, hot die at vdd 1.32 V and vpa 0.88 V keeps the lv
-switch drain at 1.11 V and the drain at 1.98 V.
+switch drain at 1.11 V and the drain at 1.97 V.
 
 Driver and clock power by block
 -------------------------------
 
 The table gives the power that each block draws from ``vdd`` at code 31 at
-tt, on the extracted core. It comes from ``make power``, which runs the codes
-testbench's deck with the three leaves on supplies of their own, at codes 0,
-8, 16, 24 and 31 (table in ``doc/power_tt.csv``). The clock tree's figure is
-the drivers' supply at code 0, where every NAND holds its output and only the
-ck line switches. Each segment's figure is the rise from the code below it.
-The total equals the codes testbench's ``driver_mw``.
+tt, on the extracted core. It comes from ``make power`` on commit 7c8e766, which
+runs the codes testbench's deck with the three leaves on supplies of their
+own, at codes 0, 8, 16, 24 and 31 (table in ``doc/power_tt.csv``). The clock
+tree's figure is the drivers' supply at code 0, where every NAND holds its
+output and only the ck line switches. Each segment's figure is the rise from
+the code below it. The total equals the codes testbench's ``driver_mw`` in
+the CI run of the same commit.
+
+The crowbar rows give the part of each segment's final-inverter power that
+flows straight from ``vdrv`` to ``vss`` while both devices of the final
+inverter conduct. They are part of the final inverters' rows and are not
+added to the total. ``make power`` measures them in a sixth run at code 31
+with a 1 ps step, in a copy of the extracted array with a 0 V source on each
+final inverter's pmos and nmos source. The nmos current is counted while the
+switch gate rises and the pmos current while it falls. Note that the source
+terminals also carry part of each device's own gate charge, so the figure
+reads low: before the drive chain was retuned, a scratch reading of the
+channel current gave 73 uW against 51 uW from the source terminals. Either
+way the crowbar current is about 1 % of the final inverters' power.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20
+   :widths: 40 20 20
 
    * - Block
      - Power, mW
+     - Of it crowbar, mW
    * - clkrx
      - 0.25
+     -
    * - Clock tree and ck line
      - 0.80
+     -
    * - Segment 1 drivers
-     - 0.98
+     - 0.97
+     -
    * - Segment 2 drivers
-     - 1.16
+     - 1.09
+     -
    * - Segment 3 drivers
-     - 1.36
+     - 1.25
+     -
    * - Segment 4 drivers
-     - 1.93
+     - 1.74
+     -
    * - Segment 1 final inverters
      - 0.73
+     - 0.007
    * - Segment 2 final inverters
      - 1.06
+     - 0.007
    * - Segment 3 final inverters
      - 1.34
+     - 0.009
    * - Segment 4 final inverters
      - 2.19
+     - 0.018
    * - Total, at most 12
-     - 11.80
+     - 11.41
+     - 0.041
+
+The drive chain's own stages (the NAND2 and two inverters of every cell) take
+5.04 mW, against the 4.2 mW that the re-taper aimed at, and the total misses
+its 10.5 mW target. About 2.5 mW of the drive chain goes into the ``dr``
+nets, whose drawn wire (385 fF) and final-inverter gates (345 fF) no taper
+can change (``doc/failures.rst``, "Drive chain power"). The drawn drivers
+alone, with ck fed from standard cells and the array's final inverters as
+their load, draw 5.24 mW at tt (``drive`` testbench of
+``signoff/drivers.toml``).
 
 The clock tree sits under the lower driver strip's left end. Its ck output
 rises on metal5 beside the array's cells to the middle of the crossing
@@ -485,15 +519,15 @@ between the strips, and two equal branches of 29.5 um reach the two strips,
 so the ck delay to a driver depends on its x alone. The line is 726 um long,
 planned at about 145 fF at 0.2 fF/um, and extracts at 92.6 fF. The table
 gives an Elmore estimate of the delay from the ck driver's output to the
-NAND2 ck inputs, from the drivers extracted with wire resistance (``make
-skew``, ``scripts/ck_skew.py``). It counts the NAND2 gates at 1.42 fF/um for
+NAND2 ck inputs, from the drivers of commit 7c8e766 extracted with wire
+resistance (``make skew``, ``scripts/ck_skew.py``). It counts the NAND2 gates at 1.42 fF/um for
 the pmos and 1.69 fF/um for the nmos, and leaves out the driver's own output
 resistance, which delays every input alike. The extraction places each
 net's wire capacitance on four of its nodes, so the delay of a single driver
 is coarse, while a scratch check on Magic's own distributed netlist gave the
 same worst skew within 10 %. The earlier feed, at x = 21.5 um on the lower
 strip with the upper strip fed through the crossing, is given for
-comparison.
+comparison, from the same estimate on the layout of commit b9231f0.
 
 .. list-table::
    :header-rows: 1
@@ -549,19 +583,19 @@ device values, and they differ strongly between corners.
      - ACPR (dBc)
      - Largest phase difference (degrees)
    * - tt
-     - 0.43
-     - -36.4
-     - 2.3
+     - 0.41
+     - -36.7
+     - 2.2
    * - ss_hot
      - 0.72
-     - -33.9
-     - 1.2
+     - -33.8
+     - 1.1
    * - ss_cold
-     - 0.54
-     - -33.3
-     - 3.3
+     - 0.46
+     - -33.6
+     - 2.8
    * - ff_cold
-     - 0.62
+     - 0.63
      - -35.0
      - 1.9
 

@@ -196,8 +196,9 @@ schematic or the extracted array.
        the NAND2's enable pmos is drawn at 0.15 um. Driver and clock power
        misses the 10.5 mW target, with the three attempts and the power by
        net in the failure records.
-     - ``codes.driver_mw`` at tt; ``drive.driver_mw``;
-       ``codes.pm_spread_deg`` and ``codes.duty_pct`` at every corner
+     - ``codes.driver_mw`` at tt (11.41 mW) and ``drive.driver_mw``
+       (5.24 mW); ``codes.pm_spread_deg`` and ``codes.duty_pct`` at every
+       corner, CI run of commit 7c8e766
    * - 25
      - A decoupling capacitor lossy enough to damp the bond wire droops vdd
        during a switch-gate rise and moves the duty cycle.
@@ -213,8 +214,8 @@ schematic or the extracted array.
        width-scaled terms from the held ones and prints the floor
        (``scripts/loss_floor.py``). At ss_hot the optimum width is today's
        and allows 26.2 %, under the 30 % row.
-     - ``make losses CORNER=tt`` and ``CORNER=ss_hot``, recorded in the
-       failure records
+     - ``make losses CORNER=tt`` and ``CORNER=ss_hot`` on commit 7c8e766's
+       cells, recorded in the failure records
    * - 27
      - With a class-E main the Doherty crossover is not at one half of full
        amplitude, and the combiner's losses were not budgeted.
@@ -270,4 +271,5 @@ schematic or the extracted array.
      - The clock tree sits under the lower strip's left end and feeds both
        strips as equal branches from the middle of the crossing. The Elmore
        estimate of the worst skew fell from 6.8 to 1.9 ps.
-     - ``make skew``; ``codes.pm_spread_deg`` at every corner
+     - ``make skew`` on commit 7c8e766; ``codes.pm_spread_deg`` at every
+       corner, CI run of commit 7c8e766

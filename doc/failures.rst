@@ -991,7 +991,9 @@ idle machine then showed where the rest goes:
 
 These three changes save about 18 minutes of CPU by those runs. The CI run
 of commit 88d8e9b took 131.9 minutes of CPU time and 1248 s of wall time on 8
-cores, with every other figure as before.
+cores, with every other figure as before. With the re-tapered drive chain and the tests
+of the loss floor, the ck skew and the crowbar rows, the CI run of commit
+7c8e766 took 120.4 minutes of CPU time and 1176 s of wall time.
 
 Joining the drivers to the array
 --------------------------------
@@ -1056,7 +1058,8 @@ holds a disabled cell, cost nothing and raised ss_hot by 0.1 dB. The design
 keeps it, with the second inverter at 0.75, 0.75 and 0.7 of its width in
 segments 2 to 4 and segment 2 narrowed by 1.42 instead of 1.45 to restore
 its clock offset. In the same scratch runs that gave 11.41 mW at tt and
-6.00 dBm at ss_hot. The target of 10.5 mW is not met.
+6.00 dBm at ss_hot, and the CI run of commit 7c8e766 gave the same
+figures on the extracted core. The target of 10.5 mW is not met.
 
 A diagnostic copy of the extracted drivers, with 0 V sources on each stage's
 supply terminals, shows where the power goes (code 31, tt, before the

@@ -44,7 +44,7 @@ view.save_image(sys.argv[2], 1600, 700)
 """
 
 # leaves in the drawn core, and where each one's origin lies in um
-LEAVES = [("array", 0.0, 0.0), ("drivers", 0.0, 0.0), ("clkrx", -20.8, -43.0)]
+LEAVES = [("array", 0.0, 0.0), ("drivers", 0.0, 0.0), ("clkrx", -140.0, -43.0)]
 
 
 def log(message):

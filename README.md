@@ -28,15 +28,15 @@ Every analog block is drawn and extracted, and every testbench of the core
 simulates the three extracted leaves. signoff labels the test-mode and
 code-step rows "on the schematic", because those testbenches also simulate
 `ctrl` as its synthesised netlist of standard cells, which is not extracted.
-The figures below come from the CI run of commit 88d8e9b (`.ci/run` on a clean
+The figures below come from the CI run of commit 7c8e766 (`.ci/run` on a clean
 clone). ACPR and the model agreement come from the real-number model
 (`rtl/bowdac_model.sv`), which the codes testbench fits to its own sweep at
 each corner. These rows hold at the typical corner alone:
 
 | Figure | Limit | tt |
 |---|---|---|
-| Driver and clock power, code 31, whole core | at most 12 mW | 11.80 mW |
-| Driver power, drawn drivers alone (`drive`) | at most 12 mW | 5.62 mW |
+| Driver and clock power, code 31, whole core | at most 12 mW | 11.41 mW |
+| Driver power, drawn drivers alone (`drive`) | at most 12 mW | 5.24 mW |
 | Code-step settling through the decoder | at most 8 RF cycles | 4 cycles |
 | Drain peak through the code steps | at most 3.3 V (own row) | 1.91 V |
 
@@ -45,22 +45,22 @@ worst of 12 mismatch samples.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Peak output, code 31, dBm | at least 9.5 | 10.33 | 6.18 | 7.55 | 12.52 |
-| Drain efficiency, code 31, % | at least 30 | 35.4 | 25.6 | 31.3 | 41.6 |
-| Drain efficiency, code 16 (stretch), % | at least 20 | 18.2 | 11.6 | 15.0 | 25.3 |
-| Amplitude deviation, % of full scale | at most 4 | 3.15 | 6.24 | 5.04 | 8.25 |
-| Phase spread, degrees | at most 12 | 5.9 | 9.2 | 10.6 | 11.1 |
-| Smallest step over its ideal size | at least 0.5 | 0.85 | 0.75 | 0.79 | 0.63 |
-| ACPR, model, dBc | at most -25 (stretch -30) | -36.4 | -33.9 | -33.3 | -35.0 |
-| Model against transistors, % of full scale | at most 3 | 0.43 | 0.72 | 0.54 | 0.62 |
-| Switch-gate duty cycle, % | 47 to 53 (own row) | 49.2 | 47.9 | 51.2 | 48.7 |
+| Peak output, code 31, dBm | at least 9.5 | 10.28 | 6.00 | 7.25 | 12.49 |
+| Drain efficiency, code 31, % | at least 30 | 35.3 | 25.2 | 30.6 | 41.5 |
+| Drain efficiency, code 16 (stretch), % | at least 20 | 18.2 | 11.4 | 14.6 | 25.2 |
+| Amplitude deviation, % of full scale | at most 4 | 3.00 | 5.86 | 4.38 | 8.23 |
+| Phase spread, degrees | at most 12 | 5.8 | 8.7 | 10.4 | 11.1 |
+| Smallest step over its ideal size | at least 0.5 | 0.85 | 0.76 | 0.81 | 0.63 |
+| ACPR, model, dBc | at most -25 (stretch -30) | -36.7 | -33.8 | -33.6 | -35.0 |
+| Model against transistors, % of full scale | at most 3 | 0.41 | 0.72 | 0.46 | 0.63 |
+| Switch-gate duty cycle, % | 47 to 53 (own row) | 49.0 | 47.4 | 49.0 | 48.5 |
 | Test-mode segment conductance error, % | at most 5 | 0.64 | 0.96 | 0.65 | 0.42 |
 | Drawn array alone, segment conductance error, % | at most 5 | 0.60 | 0.93 | 0.71 | 0.44 |
 | Receiver phase margin, core, degrees | at least 45 | 68.0 | 73.9 | 81.2 | 65.0 |
 | Receiver start-up, core, ns | at most 1000 | 89 | 94 | 95 | 90 |
 | Receiver phase margin, drawn clkrx alone, degrees | at least 45 | 70.6 | 75.9 | 83.1 | 68.1 |
 | Receiver start-up, drawn clkrx alone, ns | at most 1000 | 89 | 95 | 96 | 90 |
-| Drain peak, V | at most 3.3 (own row) | 1.74 | 1.21 | 1.35 | 2.19 |
+| Drain peak, V | at most 3.3 (own row) | 1.73 | 1.19 | 1.33 | 2.19 |
 | lv switch drain peak, V | at most 1.32 (own row) | 1.03 | 0.93 | 0.93 | 1.14 |
 | vcas ripple, mV | at most 100 (own row) | 36 | 29 | 31 | 43 |
 | Drain supply current, code 0, rfclk absent, nA | at most 100000 (own row) | 15 | 18 | 0.01 | 3.3 |
@@ -76,18 +76,27 @@ The logic and its flow run once, with no corner:
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.079 ns |
 
 The stress run at ff, 85 C, vdd 1.32 V and vpa 0.88 V gives an lv switch
-drain peak of 1.11 V and a drain peak of 1.98 V. Each drawn leaf has zero DRC errors
+drain peak of 1.11 V and a drain peak of 1.97 V. Each drawn leaf has zero DRC errors
 and matches its schematic in its own configuration (`signoff/array.toml`,
 `signoff/clkrx.toml`, `signoff/drivers.toml`), and each of the five planted
 faults was caught.
 
-Peak power and drain efficiency are missed at the slow corners, and linearity
-at ss_hot, ss_cold and ff_cold. These rows stand in `signoff/pending` with
-their figures, and their three recorded attempts and what limits them are in
-`doc/failures.rst`. Drawing the drivers cost the slow corners 0.3 to 0.5 dB of
-output power against the schematic drivers, and the segment offsets and duty
-cycle were retuned for the drawn wiring (`doc/failures.rst`, "Wire load on the
-narrow drivers").
+Peak power is missed at the slow corners, drain efficiency at ss_hot, and
+linearity at ss_hot, ss_cold and ff_cold. These rows stand in
+`signoff/pending` with their figures, and their three recorded attempts and
+what limits them are in `doc/failures.rst`. Drawing the drivers cost the slow
+corners 0.3 to 0.5 dB of output power against the schematic drivers, and the
+segment offsets and duty cycle were retuned for the drawn wiring
+(`doc/failures.rst`, "Wire load on the narrow drivers").
+
+The drive chain was re-tapered to spend less of the driver power row. The
+second inverters of segments 2 to 4 are narrower and the NAND2's enable pmos
+is drawn at the least width, which took driver and clock power at tt from
+11.80 to 11.41 mW and cost the slow corners 0.2 to 0.3 dB of output. A target
+of 10.5 mW was not reached, because the `dr` nets' drawn wire and the final
+inverters' gates alone take 2.5 mW, and narrower NAND2s and first inverters
+stop the chain at the slow corners (`doc/failures.rst`, "Drive chain
+power").
 
 ## Blocks
 
@@ -101,7 +110,7 @@ capacitance kept, and the core's testbenches simulate them.
 | Leaf | Schematic | Layout | Contents |
 |---|---|---|---|
 | clkrx | `cells/clkrx.sp` | `scripts/clkrx_layout.tcl`, 42 by 16 um | cap_cmim coupling, self-biased lv inverter with rppd feedback, second inverter |
-| drivers | `cells/drivers.sp`, `cells/clktree.sp` | `scripts/drivers_layout.tcl`, two strips of 11 um along the array | clktree (hold gate, ck = clk or hold, and the ck driver), then per cell a NAND2 and two inverters scaled with the cell; the NAND2 and first inverter, narrowed together, set the segment's clock offset |
+| drivers | `cells/drivers.sp`, `cells/clktree.sp` | `scripts/drivers_layout.tcl`, two strips of 11 um along the array | clktree (hold gate, ck = clk or hold, and the ck driver), then per cell a NAND2 and two inverters scaled with the cell; the NAND2 and first inverter, narrowed together, set the segment's clock offset, and the second inverter is tapered per segment |
 | array | `cells/array.sp`, `cells/vcasdec.sp`, `cells/shunt.sp`, `cells/testgate.sp` | `scripts/array_layout.tcl`, 640 by 119 um | 31 cells of 10, 15, 19 and 36 unit fingers (segments 1 to 4): final inverter on `vdrv`, 1.2 um lv switch finger, 3 um hv cascode finger, 130 ohm rppd ballast finger; the 0.46 pF shunt, the test gates and the vcas decoupling (15 pF of cap_cmim and an hv MOS capacitor) |
 | ctrl | `rtl/ctrl.sv` | stock OpenROAD flow | binary-to-thermometer decoder and test-mode sequencer, synthesised onto the kit's standard cells |
 | model | `rtl/bowdac_model.sv` | | real-number model of the whole branch, the Norton equation of the enabled and disabled cells |
@@ -189,8 +198,8 @@ stands in `signoff/pending`.
 
 `make test` is the test command of CI (`.ci/run`), which prints its wall time
 and its CPU time (user and system of every process) at the end. One code run
-takes about 47 to 63 s of CPU (`code_cpu_s`, printed by the codes testbench).
-The CI run of commit 88d8e9b took 1248 s of wall time on 8 cores and 131.9
+takes about 48 to 64 s of CPU (`code_cpu_s`, printed by the codes testbench).
+The CI run of commit 7c8e766 took 1176 s of wall time on 8 cores and 120.4
 minutes of CPU time, under the 150 minutes that a 2-core machine allows within
 CI's 120-minute limit (`doc/failures.rst`, "CI time").
 
