@@ -265,7 +265,7 @@ as its synthesised netlist of standard cells, which is not extracted.
    * - Amplitude deviation, every code
      - tt, ``make ramp``
      -
-     - 3.15
+     - 3.00
      -
      - % of full scale
      -
@@ -425,7 +425,7 @@ as its synthesised netlist of standard cells, which is not extracted.
    * - Model against transistors, every code
      - tt, ``make ramp``
      -
-     - 0.44
+     - 0.41
      -
      - % of full scale
      -
@@ -604,7 +604,7 @@ phase differences were read from the same run's tables (``codes_table.csv``
 in each corner's folder) and are not a figure of the testbench. The full ramp
 at tt (``make ramp``, table in ``doc/ramp_tt.csv``) compares the model,
 fitted to the nine CI codes alone, with all 32 codes of the extracted core,
-and agrees within 0.44 % of full scale.
+and agrees within 0.41 % of full scale (``make ramp`` on commit 7c8e766).
 
 The ACPR run quantises a 16 MHz OFDM-like signal with 8.1 dB PAPR (QPSK on
 50 subcarriers at 312.5 kHz, clipped and filtered, seed 1) to codes at
