@@ -459,9 +459,12 @@ with a 1 ps step, in a copy of the extracted array with a 0 V source on each
 final inverter's pmos and nmos source. The nmos current is counted while the
 switch gate rises and the pmos current while it falls. Note that the source
 terminals also carry part of each device's own gate charge, so the figure
-reads low: before the drive chain was retuned, a scratch reading of the
-channel current gave 73 uW against 51 uW from the source terminals. Either
-way the crowbar current is about 1 % of the final inverters' power.
+reads low. A scratch reading of the transistors' channel current (code 31 at
+a 1 ps step, outside the project) gave 71 uW in all on this design against
+41 uW from the source terminals, and 73 uW before the drive chain was
+retuned. Either way the crowbar current is under 1.5 % of the final
+inverters' power, and the slower input edge of the tapered second inverters
+did not raise it.
 
 .. list-table::
    :header-rows: 1
