@@ -523,9 +523,9 @@ so the ck delay to a driver depends on its x alone. The line is 726 um long,
 planned at about 145 fF at 0.2 fF/um, and extracts at 92.6 fF. The table
 gives an Elmore estimate of the delay from the ck driver's output to the
 NAND2 ck inputs, from the drivers of commit 7c8e766 extracted with wire
-resistance (``make skew``, ``scripts/ck_skew.py``). It counts the NAND2 gates at 1.42 fF/um for
-the pmos and 1.69 fF/um for the nmos, and leaves out the driver's own output
-resistance, which delays every input alike. The extraction places each
+resistance (``make skew``, ``scripts/ck_skew.py``). It counts the NAND2
+gates at 1.42 fF/um for the pmos and 1.69 fF/um for the nmos, and leaves out
+the driver's own output resistance, which delays every input alike. The extraction places each
 net's wire capacitance on four of its nodes, so the delay of a single driver
 is coarse, while a scratch check on Magic's own distributed netlist gave the
 same worst skew within 10 %. The earlier feed, at x = 21.5 um on the lower
@@ -534,15 +534,21 @@ comparison, from the same estimate on the layout of commit b9231f0.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 32 12 12 20 16
 
    * - ck feed
+     - Planned, fF
+     - Extracted, fF
      - Delay, ps
      - Worst skew, ps
    * - Lower strip at x = 21.5 um
+     - 135
+     - 92.1
      - 6.36 to 13.15
      - 6.79
    * - Both strips from the middle of the crossing
+     - 145
+     - 92.6
      - 5.58 to 7.52
      - 1.94
 
