@@ -3,7 +3,8 @@ Bowdac clock receiver testbench, the receiver alone
 .option method=gear reltol=1e-4
 
 * supply ramps from 0 in the transient
-vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+vdd quiet_vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+xvdd quiet_vdd vdd supply_feed
 
 * 0 dBm clock from 50 ohm, running from time 0
 xclock rfclk 0 clock_source amplitude=0.632

@@ -227,7 +227,8 @@ def deck(code, env, split=False, sensed=()):
     lines += [
         "",
         "* supplies, clock and load",
-        "vdd vdd 0 {vdd}",
+        "vdd quiet_vdd 0 {vdd}",
+        "xvdd quiet_vdd vdd supply_feed",
         "vctl vctl 0 {vdd}",
         "vvpa vpa 0 {vpa}",
         "vvcas quiet 0 {vcas}",

@@ -1,8 +1,10 @@
 Bowdac drive testbench
 .option method=gear reltol=1e-3 klu
+.include benches/sources.inc
 
 * drivers supply, the one measured
-vdd vdd 0 {vdd}
+vdd quiet_vdd 0 {vdd}
+xvdd quiet_vdd vdd supply_feed
 
 * clock buffers, enables and final inverters, each on a supply of its own
 vclock vclock 0 {vdd}

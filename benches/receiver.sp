@@ -6,7 +6,8 @@ Bowdac receiver testbench
 .option method=gear reltol=1e-3
 
 * supplies, vdd ramps from 0 in the transient
-vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+vdd quiet_vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+xvdd quiet_vdd vdd supply_feed
 vvcas quiet 0 {vcas}
 xfeed quiet vcas bias_feed
 

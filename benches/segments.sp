@@ -5,7 +5,8 @@ Bowdac segments testbench
 .option klu
 
 * cascode bias and final-inverter supply
-vvdrv vdrv 0 {vdd}
+vvdrv quiet_vdrv 0 {vdd}
+xvdrv quiet_vdrv vdrv supply_feed
 vvcas quiet 0 {vcas}
 xfeed quiet vcas bias_feed
 

@@ -11,3 +11,9 @@ rsource open rfclk 50
 rfeed quiet wire 5
 lfeed wire vcas 1n
 .ends bias_feed
+
+* Package feed of vdd: one bond wire, 1 nH and 0.2 ohm; vss is taken as ideal
+.subckt supply_feed quiet supply
+rfeed quiet wire 0.2
+lfeed wire supply 1n
+.ends supply_feed

@@ -7,7 +7,8 @@ Bowdac test-mode testbench
 .option method=gear reltol=1e-3
 
 * supplies, with the drain supply left open
-vdd vdd 0 {vdd}
+vdd quiet_vdd 0 {vdd}
+xvdd quiet_vdd vdd supply_feed
 vctl vctl 0 {vdd}
 vvcas quiet 0 {vcas}
 xfeed quiet vcas bias_feed
