@@ -24,6 +24,9 @@ MAX_STEP = "8p"
 # Code 0 leaves every switch off and the output near zero, so it has nothing to settle and runs 12 cycles
 OFF_CYCLES = 12
 WINDOW = 3
+
+# cycles after the clock starts over which the ring on the vdd pin is read
+START_CYCLES = 8
 SETTLE_PCT_FS = 0.5
 R_OUT = 50.0
 STRESS = {"vdd": 1.32, "vpa": 0.88, "vcas": 1.8}
@@ -256,7 +259,7 @@ def deck(code, env, split=False, sensed=()):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    probes = ["v(out)", "v(drain)", "i(vdd)", "v(vcas)", "i(vvpa)"]
+    probes = ["v(out)", "v(drain)", "i(vdd)", "v(vcas)", "i(vvpa)", "v(vdd)"]
     if split:
         probes += [f"i({source})" for source in POWER_SUPPLIES.values()] + list(sensed)
     else:
@@ -306,6 +309,9 @@ def measure(table, vdd, vpa):
         "drain_peak": rf.peak_over(t, waveform.column(table, "v(drain)"), F0, WINDOW),
         "vcas_ripple": rf.peak_over(t, waveform.column(table, "v(vcas)"), F0, WINDOW)
         - rf.trough_over(t, waveform.column(table, "v(vcas)"), F0, WINDOW),
+        "vdd_ripple": rf.peak_over(t, waveform.column(table, "v(vdd)"), F0, WINDOW)
+        - rf.trough_over(t, waveform.column(table, "v(vdd)"), F0, WINDOW),
+        "vdd_start": rf.span_between(t, waveform.column(table, "v(vdd)"), t[0], t[0] + START_CYCLES / F0),
     }
 
     # lv drain and cascode stress over the probed cells
@@ -595,6 +601,8 @@ def main():
             "lv_peak_v": max(item["lv_peak"] for item in results.values()),
             "cascode_vds_peak_v": max(item["cascode_vds"] for item in results.values()),
             "vcas_ripple_mv": 1e3 * max(item["vcas_ripple"] for item in results.values()),
+            "vdd_ripple_mv": 1e3 * max(item["vdd_ripple"] for item in results.values()),
+            "vdd_start_mv": 1e3 * results[31]["vdd_start"],
             "duty_pct": rf.farthest_from(duties, 50.0),
             "code_cpu_s": max(CPU_SECONDS.values()),
         }

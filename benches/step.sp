@@ -41,6 +41,6 @@ xdut rfclk code0 code1 code2 code3 code4 test_en test_clk test_rst_n seg0 seg1 s
 run
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(out) v(drain) v(xdut.xcore.xarray.xcell30_mid)
+wrdata step.txt v(out) v(drain) v(xdut.xcore.xarray.xcell30_mid) v(vdd)
 .endc
 .end

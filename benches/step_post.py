@@ -13,6 +13,9 @@ F0 = 2.4e9
 FULL_SCALE_CYCLES = slice(8, 12)
 STEPS = [(12, 24), (24, 36)]
 
+# cycles after each step over which the ring on the vdd pin is read
+RING_CYCLES = 8
+
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -31,6 +34,12 @@ def main():
         print(f"step: step at cycle {start} settles in {cycles} cycles", file=sys.stderr)
         worst = max(worst, cycles)
     print(f"settle_cycles = {worst}")
+
+    # ring on the vdd pin after each step
+    supply = waveform.column(table, "v(vdd)")
+    rings = [rf.span_between(t, supply, start / F0, (start + RING_CYCLES) / F0) for start, _ in STEPS]
+    print("step: vdd swings by " + ", ".join(f"{1e3 * ring:.1f} mV" for ring in rings) + " after the steps", file=sys.stderr)
+    print(f"vdd_step_mv = {1e3 * max(rings):.6g}")
     print(f"drain_peak_v = {rf.peak_over(t, waveform.column(table, 'v(drain)'), F0, 30):.6g}")
     print(f"lv_peak_v = {rf.peak_over(t, waveform.column(table, 'v(xdut.xcore.xarray.xcell30_mid)'), F0, 30):.6g}")
 

@@ -102,6 +102,20 @@ def farthest_from(values, centre):
     return float(values[int(np.argmax(np.abs(values - centre)))])
 
 
+def span_between(t, x, start, stop):
+    """Largest minus smallest value of x from time start to time stop, on the piecewise-linear waveform."""
+    t, x = _checks.trace(t, x, value_name="x")
+    start = _checks.number("start", start)
+    stop = _checks.number("stop", stop)
+    if not start < stop:
+        raise MeasureError(f"the window from {start!r} to {stop!r} s is empty or reversed")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"the window from {start!r} to {stop!r} s is outside the record ({t[0]!r} to {t[-1]!r})")
+    times, values = _with_points(t, x, np.array([start, stop]))
+    inside = values[(times >= start) & (times <= stop)]
+    return float(np.max(inside) - np.min(inside))
+
+
 def dbm(peak_volts, resistance):
     """Power in dBm of a sine of the given peak voltage into the resistance."""
     peak_volts = _checks.positive("peak_volts", peak_volts)

@@ -8,7 +8,7 @@ xnf gate dr vss vss sg13_lv_nmos w={0.17u*n} l=0.13u ng={n}
 
 * switch and cascode, one 1.2 um and one 3 um finger a unit
 xsw mid gate vss vss sg13_lv_nmos w={1.2u*n} l=0.13u ng={n}  $ 610 ohm a finger at a 1.2 V gate, width set by driver power
-xcas tail vcas mid vss sg13_hv_nmos w={3u*n} l=0.45u ng={n}  $ 800 ohm a finger, triode at the class-E peak
+xcas tail vcas mid vss sg13_hv_nmos w=3u l=0.45u ng=1 m={n}  $ 800 ohm a finger, triode at the class-E peak, single fingers because the hv model adds its gate-resistance offset once a device
 
 * ballast, under a tenth of the finger's on-resistance
 xrb tail drain vss rppd w=1u l=0.5u b=0 m={n}  $ 130 ohm, a larger share cost efficiency and left the bow over corners

@@ -7,6 +7,10 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+# The hv model adds its gate-resistance offset once a device, whatever its ng, while each drawn
+# finger has its own gate contact. These devices are written as single fingers with m.
+SINGLE_FINGER = {"sg13_hv_nmos", "sg13_hv_pmos"}
 RESISTORS = {"rppd"}
 CAPACITORS = {"cap_cmim", "cap_rfcmim"}
 
@@ -59,7 +63,7 @@ def merge(lines):
             diffusion[source][1] += number(values.get("ps", "0"), line_number)
             first, second = sorted([drain, source])
             key = (model, first, gate, second, bulk, values["l"])
-            if drain == source:
+            if drain == source or model in SINGLE_FINGER:
                 key += (values.get("w", "0"),)
         elif model in CAPACITORS:
             # a MIM is polarised, so its plates keep their order
@@ -100,6 +104,12 @@ def merge(lines):
                 merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={group['width'] / count:.6g} "
                               f"l={length} ng=1 m={count} ad={ad:.6g} pd={pd:.6g} as={ad:.6g} ps={pd:.6g} "
                               f"{extra}".rstrip())
+                continue
+            if model in SINGLE_FINGER:
+                count = group["count"]
+                merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={group['width'] / count:.6g} "
+                              f"l={length} ng=1 m={count} ad={ad / count:.6g} pd={pd / count:.6g} "
+                              f"as={area_s / count:.6g} ps={ps / count:.6g} {extra}".rstrip())
                 continue
             merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={group['width']:.6g} l={length} "
                           f"ng={group['count']} ad={ad:.6g} pd={pd:.6g} as={area_s:.6g} ps={ps:.6g} {extra}".rstrip())

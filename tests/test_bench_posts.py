@@ -108,18 +108,23 @@ def test_testmode_missing_file(tmp_path, monkeypatch):
         load("testmode_post").main()
 
 
-def write_step(path, envelope_cycles):
+def write_step(path, envelope_cycles, dips=(0.02, 0.035)):
     # cosine at f0 whose amplitude follows the given per-cycle envelope
     cycles = len(envelope_cycles)
     t = np.linspace(0, cycles / F0, cycles * 200 + 1)
     envelope = np.array(envelope_cycles)[np.minimum((t * F0).astype(int), cycles - 1)]
     out = envelope * np.cos(2 * np.pi * F0 * t)
+
+    # vdd dips in a 2-cycle triangle starting 2 cycles after each step, and once more well after it
+    vdd = np.full_like(t, 1.2)
+    for start, dip in zip([12, 24, 4], list(dips) + [0.08]):
+        vdd -= dip * np.interp(t * F0, [start + 2, start + 3, start + 4], [0, 1, 0], left=0, right=0)
     write_table(path, {"time": t, "v(out)": out, "v(drain)": 0.8 + 2 * out,
-                       "v(xdut.xcore.xarray.xcell30_mid)": 0.5 + 0.1 * out})
+                       "v(xdut.xcore.xarray.xcell30_mid)": 0.5 + 0.1 * out, "v(vdd)": vdd})
 
 
-def run_step(tmp_path, monkeypatch, capsys, envelope):
-    write_step(tmp_path / "step.txt", envelope)
+def run_step(tmp_path, monkeypatch, capsys, envelope, dips=(0.02, 0.035)):
+    write_step(tmp_path / "step.txt", envelope, dips)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     load("step_post").main()
     printed = capsys.readouterr().out
@@ -139,6 +144,24 @@ def test_step_settling_order(tmp_path, monkeypatch, capsys):
     envelope = [1.0] * 12 + [0.6, 0.4, 0.3, 0.2, 0.16] + [0.13] * 7 + [0.8] + [0.91] * 12
     figures = run_step(tmp_path, monkeypatch, capsys, envelope)
     assert figures["settle_cycles"] == 4
+
+
+@pytest.mark.parametrize("dips", [(0.02, 0.035), (0.035, 0.02)])
+def test_step_vdd_ring(tmp_path, monkeypatch, capsys, dips):
+    print(f"step post: vdd dips of {dips[0] * 1e3:.0f} and {dips[1] * 1e3:.0f} mV after the steps, 80 mV before them")
+    envelope = [1.0] * 12 + [0.13] * 12 + [0.91] * 12
+    figures = run_step(tmp_path, monkeypatch, capsys, envelope, dips)
+    assert figures["vdd_step_mv"] == pytest.approx(35.0, rel=1e-3)
+
+
+def test_step_missing_vdd(tmp_path, monkeypatch):
+    print("step post: a record without the vdd pin must fail")
+    write_step(tmp_path / "step.txt", [1.0] * 12 + [0.13] * 12 + [0.91] * 12)
+    lines = (tmp_path / "step.txt").read_text().splitlines()
+    (tmp_path / "step.txt").write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        load("step_post").main()
 
 
 def test_step_short_record(tmp_path, monkeypatch, capsys):

@@ -28,6 +28,11 @@ def load_codes():
     return module
 
 
+def supply(t):
+    # a 30 mV ring at 500 MHz that decays in 1 ns, on 5 mV of ripple at the carrier
+    return 1.2 - 0.03 * np.exp(-t / 1e-9) * np.sin(2 * np.pi * 500e6 * t) + 0.005 * np.cos(2 * np.pi * F0 * t)
+
+
 def table(codes, mid_peaks=None, drop=None, probe="v(xcore.xarray.xcell{}.{})", duties=None):
     # 20 cycles on an uneven time grid
     t = np.sort(np.concatenate([np.linspace(0, 20 / F0, 8001), np.linspace(1e-12, 20 / F0 - 1e-12, 777)]))
@@ -40,6 +45,7 @@ def table(codes, mid_peaks=None, drop=None, probe="v(xcore.xarray.xcell{}.{})", 
         "i(vdd)": np.full_like(t, -9e-3),
         "v(vcas)": 1.8 + 0.02 * np.cos(phase),
         "i(vvpa)": np.full_like(t, -40e-3),
+        "v(vdd)": supply(t),
     }
     peaks = mid_peaks or {k: 1.0 for k in codes.PROBED}
     for k in codes.PROBED:
@@ -68,6 +74,10 @@ def test_known_signal():
     assert figures["driver_w"] == pytest.approx(1.2 * 9e-3, rel=1e-6)
     assert figures["drain_peak"] == pytest.approx(1.8, rel=1e-3)
     assert figures["vcas_ripple"] == pytest.approx(0.04, rel=1e-2)
+    assert figures["vdd_ripple"] == pytest.approx(0.01, rel=1e-2)
+    dense = np.linspace(0, codes.START_CYCLES / F0, 200001)
+    assert figures["vdd_start"] == pytest.approx(np.ptp(supply(dense)), rel=2e-3)
+    assert figures["vdd_start"] > 3 * figures["vdd_ripple"]
     assert figures["lv_peak"] == pytest.approx(1.0, rel=1e-6)
     # only the on half counts for the cascode
     assert figures["cascode_vds"] == pytest.approx(0.3, rel=1e-6)
@@ -83,11 +93,12 @@ def test_lv_peak_worst_cell_either_order(high):
     assert figures["lv_peak"] == pytest.approx(1.25, rel=1e-6)
 
 
-def test_missing_probe_fails():
-    print("codes measure: a missing supply current must fail")
+@pytest.mark.parametrize("missing", ["i(vvpa)", "v(vdd)"])
+def test_missing_probe_fails(missing):
+    print(f"codes measure: a missing {missing} must fail")
     codes = load_codes()
     with pytest.raises(MeasureError):
-        codes.measure(table(codes, drop="i(vvpa)"), vdd=1.2, vpa=0.8)
+        codes.measure(table(codes, drop=missing), vdd=1.2, vpa=0.8)
 
 
 def test_extracted_array_names(schematic_netlist):
@@ -286,7 +297,7 @@ def test_sensed_deck_leaves_the_plain_one_alone():
     sensed = codes.deck(31, env, split=True, sensed=["v(xarray.xcell0_gate)", "i(v.xarray.vdiag_pf0)"]).splitlines()
     assert not any("abstol" in line for line in plain)
     assert ".option abstol=1e-10" in sensed
-    assert plain[-3] == "wrdata code31.txt v(out) v(drain) i(vdd) v(vcas) i(vvpa) i(vrx) i(vdrivers) i(vfinal)"
+    assert plain[-3] == "wrdata code31.txt v(out) v(drain) i(vdd) v(vcas) i(vvpa) v(vdd) i(vrx) i(vdrivers) i(vfinal)"
     assert sensed[-3] == plain[-3].replace("code31.txt", "code31_sensed.txt") + " v(xarray.xcell0_gate) i(v.xarray.vdiag_pf0)"
     stop = f"{codes.CYCLES / codes.F0:.6e}"
     assert f".tran 1p {stop} 0 1p" in sensed

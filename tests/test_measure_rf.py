@@ -207,3 +207,40 @@ def test_farthest_from_in_both_orders():
         rf.farthest_from([], 50.0)
     with pytest.raises(MeasureError):
         rf.farthest_from([50.0, float("nan")], 50.0)
+
+
+def test_span_between_reads_a_ring():
+    print("rf: span of a decaying 500 MHz ring of 40 mV peak in two windows")
+    t = np.linspace(0.0, 20e-9, 20001)
+    ring = 1.2 - 0.04 * np.exp(-t / 2e-9) * np.sin(2 * np.pi * 500e6 * t)
+    early = rf.span_between(t, ring, 0.0, 2e-9)
+    late = rf.span_between(t, ring, 16e-9, 18e-9)
+    # the decay pulls each extreme earlier than the sine's own, to atan(w tau) / w
+    omega = 2 * np.pi * 500e6
+    first = np.arctan(omega * 2e-9) / omega
+    extremes = [0.04 * np.exp(-time / 2e-9) * abs(np.sin(omega * time)) for time in (first, first + np.pi / omega)]
+    assert early == pytest.approx(sum(extremes), rel=1e-3)
+    assert late == pytest.approx(early * np.exp(-16e-9 / 2e-9), rel=0.02)
+    assert late < early / 1000
+
+
+def test_span_between_interpolates_the_window_edges():
+    print("rf: a ramp from 0 to 1 V read from 0.25 to 0.5 of its length, and in the other order")
+    t = np.array([0.0, 1.0])
+    assert rf.span_between(t, np.array([0.0, 1.0]), 0.25, 0.5) == pytest.approx(0.25)
+    assert rf.span_between(t, np.array([1.0, 0.0]), 0.25, 0.5) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("start, stop", [(0.5, 0.25), (0.5, 0.5), (-0.1, 0.5), (0.5, 1.5), (None, 0.5)])
+def test_span_between_refuses_bad_windows(start, stop):
+    print(f"rf: a window from {start} to {stop} must fail")
+    with pytest.raises(MeasureError):
+        rf.span_between(np.array([0.0, 1.0]), np.array([0.0, 1.0]), start, stop)
+
+
+def test_span_between_refuses_a_garbled_record():
+    print("rf: a record with a NaN and one with unequal lengths must fail")
+    with pytest.raises(MeasureError):
+        rf.span_between(np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.0]), 0.0, 2.0)
+    with pytest.raises(MeasureError):
+        rf.span_between(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0]), 0.0, 2.0)

@@ -91,6 +91,38 @@ def test_mos_capacitor_and_mim_units(tmp_path):
     assert len(merged) == 4
 
 
+def test_cascode_fingers_stay_single(tmp_path):
+    print("merge_fingers: three hv cascode fingers, one swapped, and one of another width")
+    source = tmp_path / "cascode.spice"
+    source.write_text(
+        ".subckt array drain vcas vss\n"
+        "X0 xcell0_mid vcas xcell0_tail vss sg13_hv_nmos ad=0.6p pd=3.4u as=0.9p ps=6.6u w=3u l=0.45u pre_layout=0\n"
+        "X1 xcell0_tail vcas xcell0_mid vss sg13_hv_nmos ad=0.3p pd=0.2u as=0.6p ps=3.4u w=3u l=0.45u pre_layout=0\n"
+        "X2 xcell0_mid vcas xcell0_tail vss sg13_hv_nmos ad=0.6p pd=3.4u as=0.3p ps=0.2u w=3u l=0.45u pre_layout=0\n"
+        "X3 xcell0_mid vcas xcell0_tail vss sg13_hv_nmos ad=0.6p pd=3.4u as=0.3p ps=0.2u w=5u l=0.45u pre_layout=0\n"
+        ".ends array\n")
+    target = tmp_path / "merged.spice"
+    result = run(source, target)
+    assert result.returncode == 0, result.stderr
+    lines = [line.split() for line in target.read_text().splitlines() if line.startswith("XM")]
+    assert len(lines) == 2
+    by_width = {}
+    for tokens in lines:
+        values = dict(token.split("=", 1) for token in tokens if "=" in token)
+        by_width[float(values["w"])] = (tokens[1:5], values)
+
+    # one finger a copy, the summed diffusion of each net shared out among the copies
+    nets, cascode = by_width[3e-6]
+    assert cascode["ng"] == "1"
+    assert cascode["m"] == "3"
+    mid = 1.8e-12 / 3
+    tail = 1.5e-12 / 3
+    areas = {nets[0]: float(cascode["ad"]), nets[2]: float(cascode["as"])}
+    assert areas["xcell0_mid"] == pytest.approx(mid, rel=1e-5, abs=0)
+    assert areas["xcell0_tail"] == pytest.approx(tail, rel=1e-5, abs=0)
+    assert by_width[5e-6][1]["m"] == "1"
+
+
 def test_missing_and_garbled_input(tmp_path):
     print("merge_fingers: a missing netlist and a garbled device line must fail")
     assert run(tmp_path / "none.spice", tmp_path / "out.spice").returncode != 0
