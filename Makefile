@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test sweep ramp power skew clean
+.PHONY: all build test sweep ramp power skew rc-check ring clean
 
 all: build sweep
 
@@ -59,6 +59,24 @@ skew: build/drivers/drivers.gds
 	rm -rf build/skew
 	signoff extract scripts/drivers_rc.toml drivers --to build/skew --out build/skew/signoff > build/skew.log 2>&1 || { tail -20 build/skew.log; exit 1; }
 	$(PYTHON) scripts/ck_skew.py build/skew/drivers.spice
+
+# code 31 with and without the wire resistance of the array's drain, vss and vcas, outside CI
+# The resistance extraction is written to build/rc, apart from the build's own extraction of the array.
+rc-check: build build/rc/array_kept.spice
+	rm -rf build/rc/$(CORNER)
+	signoff sim scripts/rc_check.toml rc --corner $(CORNER) --out build/rc/$(CORNER) > build/rc-$(CORNER).log 2>&1 || { tail -20 build/rc-$(CORNER).log; exit 1; }
+	grep -h " = " build/rc/$(CORNER)/spec/rc/$(CORNER)/command.log
+
+build/rc/array_kept.spice: build/array/array.gds scripts/keep_resistance.py scripts/array_rc.toml
+	rm -rf build/rc
+	signoff extract scripts/array_rc.toml array --to build/rc --out build/rc/signoff > build/rc.log 2>&1 || { tail -20 build/rc.log; exit 1; }
+	$(PYTHON) scripts/keep_resistance.py build/rc/array.spice $@ drain vss vcas
+
+# code steps at ss_cold for the datasheet's vdd ring, outside CI
+ring: build
+	rm -rf build/ring
+	signoff sim signoff/bowdac.toml step --corner ss_cold --out build/ring > build/ring.log 2>&1 || { tail -20 build/ring.log; exit 1; }
+	grep -h " = " build/ring/spec/step/ss_cold/*.log
 
 # datasheet plots from the CI run's folders and the ramp
 RUN ?= build/signoff/bowdac

@@ -137,6 +137,33 @@ def spectrum(run, folder):
            f"{run} (real-number model fitted at each corner)", folder / "acpr_spectrum.png")
 
 
+def supply_ring(run, step_ss_cold, folder):
+    sys.path.insert(0, str(ROOT))
+    from bowdac_measure import waveform
+
+    figure, (start, step) = plt.subplots(1, 2, figsize=(7.6, 3.4), sharey=False)
+    for corner in ("tt", "ss_cold"):
+        table = waveform.read_table(run / "spec/codes" / corner / "code31.txt")
+        t = waveform.column(table, "time")
+        start.plot(1e9 * t, waveform.column(table, "v(vdd)"), color=COLOURS[corner], lw=0.7, label=f"{corner}, code 31")
+    steps = {"tt": run / "spec/step/tt/step.txt", "ss_cold": step_ss_cold}
+    for corner, path in steps.items():
+        if not path.is_file():
+            log(f"no step record at {corner} in {path}, left out")
+            continue
+        table = waveform.read_table(path)
+        t = waveform.column(table, "time")
+        step.plot(1e9 * t, waveform.column(table, "v(vdd)"), color=COLOURS[corner], lw=0.7, label=f"{corner}, 31 to 4 to 28")
+    start.set_title("Clock start", fontsize=9)
+    step.set_title("Code steps at 5 ns and 10 ns", fontsize=9)
+    step.set_xlabel("Time (ns)")
+    step.legend(fontsize=7)
+    step.grid(alpha=0.3)
+    finish(figure, start, "Time (ns)", "vdd at the pin (V)",
+           f"{run} and {step_ss_cold.parent} (codes and step testbenches, core extracted, vdd through 1 nH and 0.2 ohm)",
+           folder / "supply_ring.png")
+
+
 def layout(build, folder):
     python = os.environ.get("PYTHON_EXE", "python3")
     properties = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
@@ -172,6 +199,8 @@ def main():
     efficiency(run, folder)
     log("ACPR spectrum")
     spectrum(run, folder)
+    log("vdd ring after the clock start and the code steps")
+    supply_ring(run, build / "ring/spec/step/ss_cold/step.txt", folder)
     log(f"layout of the drawn leaves in {build}")
     layout(build, folder)
 
