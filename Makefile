@@ -122,7 +122,7 @@ define extract
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$(1).spice $@
 endef
 
-build/extracted/array_merged.spice: build/array/array.gds scripts/merge_fingers.py signoff/array.toml cells/array.sp cells/vcasdec.sp cells/shunt.sp cells/testgate.sp
+build/extracted/array_merged.spice: build/array/array.gds scripts/merge_fingers.py signoff/array.toml cells/array.sp cells/vcasdec.sp cells/shunt.sp cells/testgate.sp cells/supplydec.sp
 	$(call extract,array)
 
 build/extracted/clkrx_merged.spice: build/clkrx/clkrx.gds scripts/merge_fingers.py signoff/clkrx.toml cells/clkrx.sp

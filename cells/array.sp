@@ -52,4 +52,7 @@ xvcasdec vcas vss vcasdec
 xshunt drain vss shunt
 xtestgate drain force sense tg_en vcas vss testgate
 
+* vdrv decoupling, the low-loss part split between the two ends of the cell rows and the damper beside vcasdec
+xsupplydec vdrv vss supplydec
+
 .ends array

@@ -31,6 +31,12 @@ set decoupling {
     mos_w 10.0 mos_l 1.0 fingers 200 mos_rows 10 spine_fingers 5
     mim_side 25.0 mim_count 4 mim_pitch 27.4
 }
+
+# Size the vdrv decoupling in um, the low-loss rows of each end and the damper in vcasdec's ten rows
+set supply {
+    low_rows {49 49 49 48} bar_height 2.4 spine_pitch 6.9
+    damp_fingers 117 rppd_w 4.0 rppd_l 0.5 rppd_count 8
+}
 set shunt_side 17.5
 set testgate {
     force_w 5.0 force_fingers 4 sense_w 2.0
@@ -42,6 +48,7 @@ set bus_width 10.0
 set vss_width 2.4
 set vdrv_width 1.6
 set vcas_width 1.6
+set strap_height 3.0
 set strap_width 5.0
 set gap 1.2
 
@@ -236,14 +243,14 @@ proc build_cell {n} {
         vss [list $yvss $yrail] vcas [list $yvcas [expr {$yvcas + $vcas_width}]] bus $yb]
 }
 
-# Draw one row of the MOS capacitor, centred at x = 0, gate bar up and vss bar down
-# Every finger's source and drain go to vss, and vias to the m3 spines sit on both bars.
-proc build_decoupling_row {} {
+# Draw one row of a MOS capacitor, centred at x = 0, gate bar up and vss bar down
+# Every finger's source and drain go to vss. Given spines, vias to them sit on both bars.
+proc build_capacitor_row {cell type fingers {spine_fingers 0}} {
     global decoupling
-    dict with decoupling {}
-    set cell decaprow
-    puts "array: drawing a row of $fingers fingers of the vcas decoupling"
-    set mos [device sg13_hv_nmos nf $fingers w $mos_w l $mos_l guard 0 conn_gates 1 viagate 0 topc 1 botc 0]
+    set mos_w [dict get $decoupling mos_w]
+    set mos_l [dict get $decoupling mos_l]
+    puts "array: drawing $cell, a row of $fingers fingers of $type"
+    set mos [device $type nf $fingers w $mos_w l $mos_l guard 0 conn_gates 1 viagate 0 topc 1 botc 0]
     cellname create $cell
     load $cell
     place $mos 0 0
@@ -251,7 +258,7 @@ proc build_decoupling_row {} {
     set c0 [dict get $mos c0]
     set half [expr {$fingers * $pitch / 2 + 1.5}]
 
-    # Widen the gate contact row into the vcas bar
+    # Widen the gate contact row into the gate bar
     set g [dict get $mos gate]
     set top [expr {$g + 0.7}]
     rect m1 -$half [expr {$g - 0.08}] $half $top
@@ -266,9 +273,9 @@ proc build_decoupling_row {} {
         rect m2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] [expr {0.1 - $mos_w / 2}]
     }
 
-    # Drop vias to the spines, vss on even spines and vcas on odd ones
+    # Drop vias to the spines, vss on even spines and the gate on odd ones
     set spines {}
-    for {set k 0} {$k <= $fingers} {incr k $spine_fingers} {
+    for {set k 0} {$spine_fingers && $k <= $fingers} {incr k $spine_fingers} {
         set x [expr {$c0 + $k * $pitch}]
         if {($k / $spine_fingers) % 2} {
             rect via2 [expr {$x - 0.55}] [expr {$mos_w / 2 + 0.32}] [expr {$x + 0.55}] [expr {$top - 0.1}]
@@ -277,7 +284,7 @@ proc build_decoupling_row {} {
         }
         lappend spines $x
     }
-    return [dict create name $cell half $half top $top bottom $bottom spines $spines]
+    return [dict create name $cell half $half top $top bottom $bottom bar [expr {$mos_w / 2 + 0.22}] spines $spines]
 }
 
 # Map a point of a cell placed at x with its outer edge at y0, flipped for the upper row
@@ -338,7 +345,7 @@ dict for {segment info} $segments {
     }
 }
 
-# Join the rails of both rows, vdrv and vcas on the left and vss on the right
+# Join the rails of both rows, vss on the right
 set cell $master(1)
 set left [expr {-$span / 2}]
 set right [expr {$span / 2}]
@@ -348,40 +355,154 @@ lassign [dict get $cell vcas] c1 c2
 set b1 [dict get $cell bus]
 rect m6 $left $b1 $right [expr {$top - $b1}]
 pin drain m6 [list 0 $height] [expr {$count + 1}]
-foreach {y1 y2} [list $c1 $c2 [expr {$top - $c2}] [expr {$top - $c1}]] {
-    rect {m3 m4} [expr {$left - 5}] $y1 $right $y2
-}
-rect {m3 m4} [expr {$left - 5}] $c1 [expr {$left - 3}] [expr {$top - $c1}]
-pin vcas m3 [list [expr {$left - 4}] $height] [expr {$count + 5}]
-set x1 [expr {$left - 7 - $strap_width}]
-set x2 [expr {$left - 7}]
-foreach {y1 y2} [list -1.2 $vdrv_width [expr {$top - $vdrv_width}] [expr {$top + 1.2}]] {
-    rect {m2 m3 m4} $x1 [expr {max($y1, 0)}] $right [expr {min($y2, $top)}]
-    rect {m2 m3 m4 m5 m6} $x1 $y1 $x2 $y2
-    rect {via2 via3 via4 via6} [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect via5 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
-}
-rect m7 $x1 -1.2 $x2 [expr {$top + 1.2}]
-pin vdrv m7 [list [expr {($x1 + $x2) / 2}] $height] [expr {$count + 6}]
 foreach {y1 y2} [list $v1 $v2 [expr {$top - $v2}] [expr {$top - $v1}]] {
     rect {m2 m3 m4 m5 m6 m7} $left $y1 [expr {$right + 1 + $strap_width}] $y2
 }
 rect m7 [expr {$right + 1}] $v1 [expr {$right + 1 + $strap_width}] [expr {$top - $v1}]
 pin vss m7 [list [expr {$right + 1 + $strap_width / 2}] $height] [expr {$count + 7}]
 
-# Place the MOS capacitor rows beyond the vdrv strap, mirrored in pairs to share their bars
-set decap_row [build_decoupling_row]
-load array
+# Paint a box of the lower row, or its mirror in the upper row
+proc row_box {flip layers x1 y1 x2 y2} {
+    global top
+    if {$flip} {
+        lassign [list [expr {$top - $y2}] [expr {$top - $y1}]] y1 y2
+    }
+    rect $layers $x1 $y1 $x2 $y2
+}
+
+# Paint a box of the lower row and its mirror
+proc mirrored {layers x1 y1 x2 y2} {
+    row_box 0 $layers $x1 $y1 $x2 $y2
+    row_box 1 $layers $x1 $y1 $x2 $y2
+}
+
+# Strap the vdrv rails with metal5 and both top metals along the rows
+# The cells join their rail's metal3 and metal4 to metal2 nowhere, so the vias run the whole row.
+mirrored {m2 m3 m4} $left 0 $right $vdrv_width
+mirrored {m5 m6 m7} $left 0 $right $strap_height
+mirrored {via2 via3 via4} $left 0.2 $right [expr {$vdrv_width - 0.2}]
+mirrored via5 $left 0.5 $right [expr {$strap_height - 0.5}]
+mirrored via6 $left 0.2 $right [expr {$strap_height - 0.2}]
+
+# Strap the vcas rails the same way, short of the drain bus
+# What the straps add to the drain's capacitance detunes the load, so they end over 2 um from the bus.
+# TopMetal2 stays under 5 um wide, where a wider line needs 5 um of space to vss. There is no via3,
+# because the cells' gate via stacks already join metal3 and metal4, and a second via3 array over them breaks the via rules.
+mirrored {m3 m4} $left $c1 $right $c2
+mirrored m5 $left [expr {$v2 + 0.26}] $right [expr {$c1 + 0.9}]
+mirrored m6 $left [expr {$v2 + 2}] $right [expr {$v2 + 6.9}]
+mirrored m7 $left [expr {$v2 + 2}] [expr {$right - 1}] [expr {$v2 + 6.9}]
+mirrored via4 $left [expr {$c1 + 0.2}] $right [expr {$c1 + 0.7}]
+mirrored via5 $left [expr {$v2 + 2.5}] $right [expr {$c2 - 1.5}]
+mirrored via6 $left [expr {$v2 + 2.2}] [expr {$right - 1.5}] [expr {$v2 + 6.7}]
+
+# Draw the low-loss rows of one end, bars from x0, a pair of rows on each vdrv rail
+# Each pair's gate bars meet over the rail, and vss spines on metal3 cross them from
+# the outer row's bar to a vss plate over the inner row.
+proc draw_low_loss {x0 rows} {
+    global supply low_row vdrv_width strap_height v1 top
+    dict with supply {}
+    set half 0
+    foreach n $rows {
+        set half [expr {max($half, [dict get $low_row($n) half])}]
+    }
+    set x1 [expr {$x0 + 2 * $half}]
+    set xm [expr {$x0 + $half}]
+    set row $low_row([lindex $rows 0])
+    set bar_low [expr {$vdrv_width - $bar_height}]
+    set inner [expr {$vdrv_width + [dict get $row bar]}]
+    set outer [expr {$bar_low - [dict get $row bar]}]
+    set inner_edge [expr {$inner - [dict get $row bottom]}]
+    set outer_edge [expr {$outer + [dict get $row bottom]}]
+
+    # Space the vss spines evenly along the bars
+    set count [expr {int(($x1 - $x0 - 4) / $spine_pitch) + 1}]
+    set step [expr {($x1 - $x0 - 4) / ($count - 1)}]
+    set spines {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend spines [expr {$x0 + 2 + $k * $step}]
+    }
+
+    foreach flip {0 1} pair [list [lrange $rows 0 1] [lrange $rows 2 3]] {
+        lassign $pair outer_fingers inner_fingers
+
+        # Place the outer row gate bar inward and the inner row gate bar outward
+        place $low_row($outer_fingers) $xm [expr {$flip ? $top - $outer : $outer}] [expr {$flip ? "v" : 0}]
+        place $low_row($inner_fingers) $xm [expr {$flip ? $top - $inner : $inner}] [expr {$flip ? 0 : "v"}]
+
+        # Join the gate bars over the rail, with metal3 between the spines
+        row_box $flip {m1 m2 m4} $x0 $bar_low $x1 $vdrv_width
+        row_box $flip via1 $x0 [expr {$outer + [dict get $row top] + 0.1}] $x1 [expr {$inner - [dict get $row top] - 0.1}]
+        set from $x0
+        foreach x [concat $spines [expr {$x1 + 0.99}]] {
+            set to [expr {$x - 0.99}]
+            if {$to - $from >= 0.8} {
+                row_box $flip m3 $from $bar_low $to $vdrv_width
+                row_box $flip {via2 via3} [expr {$from + 0.1}] [expr {$bar_low + 0.1}] [expr {$to - 0.1}] [expr {$vdrv_width - 0.1}]
+            }
+            set from [expr {$x + 0.99}]
+        }
+
+        # Carry the rail on metal5 and both top metals over the gate bars
+        row_box $flip {m5 m6 m7} $x0 [expr {$bar_low - 2.2}] $x1 $strap_height
+        row_box $flip via4 [expr {$x0 + 0.2}] [expr {$bar_low + 0.1}] [expr {$x1 - 0.2}] [expr {$vdrv_width - 0.1}]
+        row_box $flip via5 [expr {$x0 + 0.5}] [expr {$bar_low - 1.7}] [expr {$x1 - 0.5}] [expr {$strap_height - 0.5}]
+        row_box $flip via6 [expr {$x0 + 0.2}] [expr {$bar_low - 2.0}] [expr {$x1 - 0.2}] [expr {$strap_height - 0.2}]
+
+        # Run the vss spines from the outer row's bar to the plate over the inner row
+        row_box $flip m3 $x0 $outer_edge $x1 [expr {$outer_edge + 0.75}]
+        row_box $flip via2 [expr {$x0 + 0.1}] [expr {$outer_edge + 0.1}] [expr {$x1 - 0.1}] [expr {$outer_edge + 0.65}]
+        foreach x $spines {
+            row_box $flip m3 [expr {$x - 0.75}] $outer_edge [expr {$x + 0.75}] $v1
+        }
+        row_box $flip {m3 m4 m5} $x0 $v1 $x1 $inner_edge
+        row_box $flip via2 [expr {$x0 + 0.1}] [expr {$inner_edge - 0.65}] [expr {$x1 - 0.1}] [expr {$inner_edge - 0.1}]
+        row_box $flip {via3 via4} [expr {$x0 + 0.2}] [expr {$v1 + 0.2}] [expr {$x1 - 0.2}] [expr {$inner_edge - 0.2}]
+
+        # Tie the substrate along both vss bars
+        foreach yt [list $outer_edge $inner_edge] {
+            row_box $flip psd [expr {$x0 + 0.3}] [expr {$yt - 0.3}] [expr {$x1 - 0.3}] [expr {$yt + 0.3}]
+            row_box $flip {psc via1} [expr {$x0 + 0.5}] [expr {$yt - 0.2}] [expr {$x1 - 0.5}] [expr {$yt + 0.2}]
+        }
+    }
+    return [dict create x0 $x0 x1 $x1 inner_edge $inner_edge outer_edge $outer_edge]
+}
+
+# Draw the rows of vcasdec, of the low-loss vdrv decoupling and of its damper
 dict with decoupling {}
+dict with supply {}
+set decap_row [build_capacitor_row decaprow sg13_hv_nmos $fingers $spine_fingers]
+foreach n [lsort -unique -integer $low_rows] {
+    set low_row($n) [build_capacitor_row lowrow$n sg13_lv_nmos $n]
+}
+set damp_row [build_capacitor_row damprow sg13_lv_nmos $damp_fingers $spine_fingers]
+load array
+
+# Place the left low-loss rows beside the column of the drivers' ck crossing
+# The crossing runs on metal5 from x = left - 7 to the cells, so nothing here puts metal5 there.
+set column [expr {$left - 7}]
+set low_width 0
+foreach n $low_rows {
+    set low_width [expr {max($low_width, 2 * [dict get $low_row($n) half])}]
+}
+set low_left [draw_low_loss [expr {$column - 0.6 - $low_width}] $low_rows]
+set lx0 [dict get $low_left x0]
+set lx1 [dict get $low_left x1]
+set inner_edge [dict get $low_left inner_edge]
+set corridor [list [expr {$inner_edge + 0.6}] [expr {$top - $inner_edge - 0.6}]]
+
+# Place the MOS capacitor rows of vcasdec beyond them, mirrored in pairs to share their bars
 set half [dict get $decap_row half]
 set row_top [dict get $decap_row top]
 set row_bottom [dict get $decap_row bottom]
-set xc [expr {$x1 - 2.5 - $half}]
+set xc [expr {$lx0 - 3 - $half}]
 set y [expr {$height - ($mos_rows / 2) * $row_top + ($mos_rows / 2 - 1) * $row_bottom}]
 set block_bottom [expr {$y + $row_bottom}]
 set taps [list $block_bottom]
+set row_y {}
 for {set k 0} {$k < $mos_rows} {incr k} {
     place $decap_row $xc $y [expr {$k % 2 ? "v" : 0}]
+    lappend row_y $y
     set block_top [expr {$k % 2 ? $y - $row_bottom : $y + $row_top}]
     if {$k % 2} {
         lappend taps $block_top
@@ -425,7 +546,7 @@ rect m6 [expr {$drop - 1.1}] [expr {[lindex $mim_rows 0] - 4}] [expr {$drop + 1.
 set vss_straps [list [list $v1 $v2] [list [expr {$top - $v2}] [expr {$top - $v1}]] \
     [list [expr {[lindex $mim_rows 0] - 1.2}] [expr {[lindex $mim_rows 0] + 1.2}]] \
     [list [expr {[lindex $mim_rows end] - 1.2}] [expr {[lindex $mim_rows end] + 1.2}]]]
-set vcas_straps [list [list $c1 $c2] [list [expr {$top - $c2}] [expr {$top - $c1}]]]
+set vcas_straps [list $corridor]
 foreach strap $vss_straps {
     lassign $strap y1 y2
     rect m4 $block_left $y1 $block_right $y2
@@ -433,14 +554,9 @@ foreach strap $vss_straps {
         rect via4 [expr {$xm - $plate + 1}] [expr {$y1 + 0.2}] [expr {$xm + $plate - 1}] [expr {$y2 - 0.2}]
     }
 }
-foreach strap [lrange $vss_straps 0 1] {
-    lassign $strap y1 y2
-    rect m4 $block_right $y1 $left $y2
-}
 foreach strap $vcas_straps {
     lassign $strap y1 y2
-    rect m4 $block_left $y1 [expr {$left - 5}] $y2
-    rect m3 [expr {$block_right + 0.5}] $y1 [expr {$left - 5}] $y2
+    rect m4 $block_left $y1 [expr {$block_right + 0.5}] $y2
     rect m5 [expr {$drop - 1.1}] [expr {$y1 - 0.3}] [expr {$drop + 1.1}] [expr {$y2 + 0.3}]
     rect via5 [expr {$drop - 0.6}] [expr {$y1 + 0.2}] [expr {$drop + 0.6}] [expr {$y2 - 0.2}]
     rect via4 [expr {$drop - 0.8}] [expr {$y1 + 0.2}] [expr {$drop + 0.8}] [expr {$y2 - 0.2}]
@@ -454,6 +570,111 @@ foreach x [dict get $decap_row spines] {
         rect via3 [expr {$x - 0.55}] [expr {$y1 + 0.2}] [expr {$x + 0.55}] [expr {$y2 - 0.2}]
     }
     incr index
+}
+
+# Bring vdrv and vss across the crossing's column to the cells, vss also over the inner rows from vcasdec
+mirrored {m2 m3 m4} $lx1 0 $left $vdrv_width
+mirrored {m6 m7} $lx1 0 $left $strap_height
+mirrored {m2 m3 m4 m6} $lx1 $v1 $left $v2
+mirrored m4 $block_right $v1 [expr {$left - 0.3}] $inner_edge
+mirrored m3 [expr {$block_right + 0.5}] $v1 [expr {$left - 0.3}] $inner_edge
+
+# Lay TopMetal1 vss over the left rows in two halves, because TopMetal1 over 30 um wide needs slits
+mirrored m6 $block_right $v1 [expr {$left - 2}] [expr {$height - 0.82}]
+mirrored via5 [expr {$lx0 + 0.5}] [expr {$v1 + 0.5}] [expr {$lx1 - 0.5}] [expr {$inner_edge - 0.5}]
+
+# Bring vcas from vcasdec to the cells' rails between the inner low-loss rows
+lassign $corridor y1 y2
+rect {m3 m4} [expr {$block_right + 0.5}] $y1 $left $y2
+rect m5 [expr {$block_right + 0.5}] $y1 $lx1 $y2
+rect via3 [expr {$block_right + 0.7}] [expr {$y1 + 0.2}] [expr {$left - 0.2}] [expr {$y2 - 0.2}]
+rect via4 [expr {$block_right + 0.7}] [expr {$y1 + 0.2}] [expr {$lx1 - 0.2}] [expr {$y2 - 0.2}]
+pin vcas m3 [list [expr {$left - 4}] $height] [expr {$count + 5}]
+
+# Join both rows' vdrv on TopMetal2 in the crossing's column, and pin it there
+rect m7 $column 0 [expr {$left - 2}] $top
+pin vdrv m7 [list [expr {$column + 2.5}] $height] [expr {$count + 6}]
+
+# Place the damper's rows beside vcasdec, at the heights of vcasdec's rows
+set damp_half [dict get $damp_row half]
+set damp_right [expr {$block_left - 16}]
+set xdamp [expr {$damp_right - $damp_half}]
+set damp_left [expr {$xdamp - $damp_half}]
+set k 0
+foreach y $row_y {
+    place $damp_row $xdamp $y [expr {$k % 2 ? "v" : 0}]
+    incr k
+}
+foreach yt $taps {
+    rect psd [expr {$damp_left + 0.3}] [expr {$yt - 0.3}] [expr {$damp_right - 0.3}] [expr {$yt + 0.3}]
+    rect {psc via1} [expr {$damp_left + 0.5}] [expr {$yt - 0.2}] [expr {$damp_right - 0.5}] [expr {$yt + 0.2}]
+}
+
+# Strap every row on metal4, damp over even rows and vss over odd ones, damp out to a connector
+set connector [list [expr {$damp_right + 0.8}] [expr {$damp_right + 3.8}]]
+lassign $connector cx1 cx2
+foreach x [dict get $damp_row spines] {
+    rect m3 [expr {$xdamp + $x - 0.75}] $block_bottom [expr {$xdamp + $x + 0.75}] $block_top
+}
+set k 0
+foreach y $row_y {
+    rect m4 $damp_left [expr {$y - 2}] [expr {$k % 2 ? $damp_right : $cx2}] [expr {$y + 2}]
+    set index 0
+    foreach x [dict get $damp_row spines] {
+        if {$index % 2 != $k % 2} {
+            rect via3 [expr {$xdamp + $x - 0.55}] [expr {$y - 1.8}] [expr {$xdamp + $x + 0.55}] [expr {$y + 1.8}]
+        }
+        incr index
+    }
+    if {$k % 2} {
+        rect {m5 m6} [expr {$damp_left + 0.5}] [expr {$y - 2}] [expr {$damp_right - 0.5}] [expr {$y + 2}]
+        rect {via4 via6} [expr {$damp_left + 0.7}] [expr {$y - 1.8}] [expr {$damp_right - 0.7}] [expr {$y + 1.8}]
+        rect via5 [expr {$damp_left + 1}] [expr {$y - 1.5}] [expr {$damp_right - 1}] [expr {$y + 1.5}]
+    }
+    incr k
+}
+rect {m3 m4 m5} $cx1 $block_bottom $cx2 $block_top
+rect {via3 via4} [expr {$cx1 + 0.2}] [expr {$block_bottom + 0.2}] [expr {$cx2 - 0.2}] [expr {$block_top - 0.2}]
+
+# Place the damping resistor between the connector and vcasdec, its contacts alternating vdrv and damp
+set rppd [device rppd w $rppd_w l $rppd_l nx 1 m $rppd_count roverlap 1 guard 0 bar 0]
+load array
+set rpitch [dict get $rppd pitch]
+set xr [expr {$cx2 + 5.4}]
+set yr [expr {$strap_height - 5.5}]
+place $rppd $xr $yr 90
+set contact_first [expr {$xr - $rppd_count * $rpitch / 2}]
+set contact_last [expr {$xr + $rppd_count * $rpitch / 2}]
+for {set k 0} {$k <= $rppd_count} {incr k} {
+    set x [expr {$contact_first + $k * $rpitch}]
+    rect via2 [expr {$x - 0.12}] [expr {$yr - 1.5}] [expr {$x + 0.12}] [expr {$yr + 1.5}]
+    if {$k % 2} {
+        rect m3 [expr {$x - 0.2}] [expr {$yr - 4.5}] [expr {$x + 0.2}] [expr {$yr + 1.7}]
+        rect via3 [expr {$x - 0.12}] [expr {$yr - 4.3}] [expr {$x + 0.12}] [expr {$yr - 2.7}]
+    } else {
+        rect m3 [expr {$x - 0.2}] [expr {$yr - 1.7}] [expr {$x + 0.2}] [expr {$yr + 5.5}]
+        rect via3 [expr {$x - 0.12}] [expr {$yr + 2.7}] [expr {$x + 0.12}] [expr {$yr + 5.3}]
+    }
+}
+rect m4 $cx1 [expr {$yr - 4.5}] [expr {$contact_last + 0.5}] [expr {$yr - 2.5}]
+rect {m4 m5 m6} [expr {$contact_first - 0.5}] [expr {$yr + 2.5}] [expr {$contact_last + 0.5}] [expr {$yr + 5.5}]
+rect {via4 via6} [expr {$contact_first - 0.3}] [expr {$yr + 2.7}] [expr {$contact_last + 0.3}] [expr {$yr + 5.3}]
+rect via5 $contact_first [expr {$yr + 3}] $contact_last [expr {$yr + 5}]
+
+# Feed the damper from the vdrv pin and return its vss to the array, both on TopMetal2 over vcasdec
+# The feeds keep 5 um apart, the space that TopMetal2 lines wider than 5 um need, and vss over the
+# damper is a spine with a stripe on each vss strap, because TopMetal2 over 30 um wide needs slits.
+set feed_vss [list [expr {$strap_height + 5.06}] [expr {$top - $strap_height - 5.06}]]
+rect m7 [expr {$contact_first - 0.5}] [expr {$yr - 9.5}] $lx1 $strap_height
+rect m7 [expr {$contact_first - 12.5}] $block_bottom [expr {$contact_first - 2.5}] $block_top
+rect m7 [expr {$contact_first - 2.5}] [lindex $feed_vss 0] [expr {$column - 2}] [lindex $feed_vss 1]
+mirrored via6 [expr {$block_right + 0.5}] [expr {[lindex $feed_vss 0] + 0.5}] [expr {$column - 2.5}] [expr {$height - 1.32}]
+set k 0
+foreach y $row_y {
+    if {$k % 2} {
+        rect m7 [expr {$damp_left + 0.5}] [expr {$y - 2.45}] [expr {$contact_first - 12.5}] [expr {$y + 2.45}]
+    }
+    incr k
 }
 
 # Place the shunt capacitor beyond the vss strap, its top plate on the drain bus
@@ -535,6 +756,33 @@ pin force m2 [list [contact $force_inner $xf 0] [expr {$lower - 0.6}]] [expr {$c
 pin sense m2 [list [contact $sense_inner $xsense 1] [expr {$lower - 0.6}]] [expr {$count + 3}]
 pin tg_en m2 [list [expr {$gate_left - 0.65}] $lower] [expr {$count + 4}]
 
+# Place the right low-loss rows beyond the drivers' rail joins, which cross on metal3 from x = right + 7 to right + 11.5
+set joins [list [expr {$right + 7}] [expr {$right + 11.5}]]
+set low_right [draw_low_loss [expr {[lindex $joins 1] + 1.1}] $low_rows]
+set rx0 [dict get $low_right x0]
+set rx1 [dict get $low_right x1]
+
+# Carry vdrv to them, with no metal3 over the drivers' joins, and join both rows beyond the vss strap
+mirrored {m2 m4} $right 0 $rx0 $vdrv_width
+mirrored m3 $right 0 [expr {[lindex $joins 0] - 0.24}] $vdrv_width
+mirrored m3 [expr {[lindex $joins 1] + 0.24}] 0 $rx0 $vdrv_width
+mirrored {m5 m6 m7} $right 0 $rx0 $strap_height
+rect m7 [expr {$right + 3.2 + $strap_width}] 0 [expr {$right + 3.2 + 2 * $strap_width}] $top
+mirrored {m4 m5} [expr {$right + 1}] $v1 $rx0 [dict get $low_right inner_edge]
+
+# Join both rows' vcas at the right end
+rect {m3 m4} $right $c1 [expr {$right + 5}] $c2
+rect {m3 m4} [expr {$right + 1}] $c1 [expr {$right + 5}] [expr {$top - $c1}]
+rect via3 [expr {$right + 1.2}] [expr {$c1 + 0.2}] [expr {$right + 4.8}] [expr {$top - $c1 - 0.2}]
+
+# Report where the decoupling sits
+set rows_bottom [expr {[dict get $low_left outer_edge] - 0.3}]
+puts [format "array: low-loss rows from x = %.2f to %.2f um and %.2f to %.2f um, y = %.2f to %.2f um" \
+    $lx0 $lx1 $rx0 $rx1 $rows_bottom [expr {$top - $rows_bottom}]]
+puts [format "array: vcasdec from x = %.2f to %.2f um, damper from x = %.2f to %.2f um, y = %.2f to %.2f um" \
+    $block_left $block_right $damp_left $damp_right [expr {$block_bottom - 0.3}] [expr {$block_top + 0.3}]]
+puts [format "array: damping resistor at (%.2f, %.2f) um, vdrv pin at x = %.2f um" $xr $yr [expr {$column + 2.5}]]
+
 # List the dr pins and the cell edges for the drivers' layout
 file mkdir build/array
 set output [open build/array/dr_pins.txt w]
@@ -547,5 +795,9 @@ puts $output [format "# rows span %.3f um from x = %.3f, outer edges at y = 0 an
 close $output
 
 # Write the GDS
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "array: drawn %.2f um by %.2f um, from (%.2f, %.2f) to (%.2f, %.2f)" \
+    [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x1 $y1 $x2 $y2]
 write_gds array
 quit -noprompt
