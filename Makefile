@@ -128,5 +128,5 @@ build/extracted/array_merged.spice: build/array/array.gds scripts/merge_fingers.
 build/extracted/clkrx_merged.spice: build/clkrx/clkrx.gds scripts/merge_fingers.py signoff/clkrx.toml cells/clkrx.sp
 	$(call extract,clkrx)
 
-build/extracted/drivers_merged.spice: build/drivers/drivers.gds scripts/merge_fingers.py signoff/drivers.toml cells/drivers.sp cells/clktree.sp
+build/extracted/drivers_merged.spice: build/drivers/drivers.gds scripts/merge_fingers.py signoff/drivers.toml cells/drivers.sp cells/clktree.sp cells/supplydec.sp
 	$(call extract,drivers)

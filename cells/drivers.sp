@@ -28,6 +28,9 @@ xn2 dr n1 vss vss sg13_lv_nmos w={second_n*1u} l=0.13u ng={second_ng}
 * hold gate and ck driver, drawn with the drivers on the ck line
 xclktree clk hold ck vdd vss clktree
 
+* vdd decoupling, drawn along the strips' outer edges with the damper beyond the upper strip
+xsupplydec vdd vss supplydec
+
 * segment 1, 10 fingers: nand 0.08 um and first inverter 0.12 and 0.053 um a finger, second inverter 0.21 and 0.105 um a finger
 xdrv0 ck en0 dr0 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.2 first_n=0.53 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=1 second_ng=3
 xdrv1 ck en1 dr1 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.2 first_n=0.53 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=1 second_ng=3

@@ -21,6 +21,23 @@ set tree_gap 1.0
 set crossing_offset 3.6
 set feed_offset 1.6
 
+# Size the supply decoupling in um
+# The low-loss part lies in one row along each strip's outer edge, and the damper in rows beyond the upper one.
+set decoupling {
+    finger_w 10.0 finger_l 1.0
+    lower_fingers 180 upper_fingers 210
+    damper_rows 6 damper_fingers 195 spine_fingers 5
+    resistor_w 4.0 resistor_l 0.5 resistors 8
+}
+set band_gap 0.4
+set slot_step 4.0
+
+# Keep the top-metal columns clear of the array's metal
+# The array's vdrv strap ends at x = -161.4 um and its shunt and test gates at x = 192.42 um.
+set strap_edge -161.4
+set array_right 192.42
+set column_width 6.0
+
 # Round a value to a grid
 proc snap {value {grid 0.005}} {
     return [expr {round($value / $grid) * $grid}]
@@ -286,6 +303,84 @@ proc build_block {name width rows pairs tracks exit} {
     return [dict create name $name width $width height $height pins $pins rows $rows]
 }
 
+# Draw a row of the MOS capacitor, centred at x = 0, gate bar up and vss bar down
+# Every finger's source and drain run down to the vss bar. Taps and the vias to
+# other metals are drawn where the row is placed.
+proc capacitor_row {name fingers} {
+    global decoupling
+    dict with decoupling {}
+    set mos [magic::gencell_makecell sg13g2::sg13_lv_nmos nf $fingers w $finger_w l $finger_l \
+        guard 0 conn_gates 1 viagate 0 topc 1 botc 0 doports 1]
+    load $mos
+    select top cell
+    findlabel D0
+    set c0 [lindex [box values] 0]
+    findlabel S1
+    set pitch [expr {[lindex [box values] 0] - $c0}]
+    findlabel G
+    set gate [lindex [box values] 1]
+    cellname create $name
+    load $name
+    place $mos 0 0
+    set half [expr {$fingers * $pitch / 2 + 1.5}]
+
+    # Widen the gate contact row into a gate bar with two rows of vias
+    set top [expr {$gate + 1.2}]
+    rect m1 -$half [expr {$gate - 0.08}] $half $top
+    rect m2 -$half [expr {$finger_w / 2 + 0.22}] $half $top
+    rect via1 [expr {0.1 - $half}] [expr {$finger_w / 2 + 0.32}] [expr {$half - 0.1}] [expr {$top - 0.1}]
+
+    # Run every source and drain down to the vss bar
+    set bottom [expr {-$finger_w / 2 - 1.1}]
+    rect m2 -$half $bottom $half [expr {-$finger_w / 2 - 0.25}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$c0 + $k * $pitch}]
+        rect m2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] [expr {0.1 - $finger_w / 2}]
+    }
+    puts [format "drivers: drew %s, %d fingers, %.2f um by %.2f um" $name $fingers [expr {2 * $half}] [expr {$top - $bottom}]]
+    return [dict create name $name fingers $fingers half $half c0 $c0 pitch $pitch height [expr {$top - $bottom}] bottom $bottom \
+        gate_bar [expr {$top - $finger_w / 2 - 0.22}]]
+}
+
+# Place a capacitor row at x with its vss edge at y, its gate bar up or down, and give the gate edge
+proc place_row {row x y up} {
+    set offset [expr {-[dict get $row bottom]}]
+    if {$up} {
+        place [dict get $row name] $x [expr {$y + $offset}]
+        return [expr {$y + [dict get $row height]}]
+    }
+    place [dict get $row name] $x [expr {$y - $offset}] v
+    return [expr {$y - [dict get $row height]}]
+}
+
+# Tie the substrate along a vss edge, because the kit wants a tap within 20 um of all n+ diffusion
+proc tap {x1 x2 y} {
+    rect psd [expr {$x1 + 0.3}] [expr {$y - 0.4}] [expr {$x2 - 0.3}] [expr {$y + 0.4}]
+    rect {psc via1} [expr {$x1 + 0.5}] [expr {$y - 0.2}] [expr {$x2 - 0.5}] [expr {$y + 0.2}]
+    rect m2 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+}
+
+# Choose slots along a strip at least step apart, each 1.3 um clear of the blocked spans on metal4
+proc slots {x1 x2 blocked step} {
+    set found {}
+    set last -1e9
+    for {set x [expr {$x1 + 2.0}]} {$x <= $x2 - 2.0} {set x [expr {$x + 0.25}]} {
+        if {$x - $last < $step} continue
+        set free 1
+        foreach span $blocked {
+            if {$x + 1.3 > [lindex $span 0] && $x - 1.3 < [lindex $span 1]} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            lappend found $x
+            set last $x
+        }
+    }
+    return $found
+}
+
 # Give the nets of one driver: nand2, then the delay inverter and the output inverter
 proc driver_pairs {nand enable_p first_p first_n second_p second_n} {
     return [list \
@@ -333,6 +428,19 @@ set tree [build_block drivers_clktree "" $tree_rows [list \
     [dict create wp 23.5 wn 10 feed {ntrack ckb} p {even ck odd vdd} n {even ck odd vss}]] \
     {p {stack} n {ckb} out {ck}} stack]
 
+# Draw the capacitor rows and the damping resistors of the supply decoupling
+dict with decoupling {}
+set lower_row [capacitor_row drivers_decap_lower $lower_fingers]
+set upper_row [capacitor_row drivers_decap_upper $upper_fingers]
+set damper_row [capacitor_row drivers_damper $damper_fingers]
+set resistor [magic::gencell_makecell sg13g2::rppd w $resistor_w l $resistor_l nx 1 m $resistors roverlap 1 guard 0 bar 0 doports 1]
+load $resistor
+findlabel R1_0
+set head [lindex [box values] 1]
+findlabel R2_0
+set head_pitch [expr {abs([lindex [box values] 1] - $head)}]
+set head [expr {min($head, [lindex [box values] 1])}]
+
 cellname create drivers
 load drivers
 
@@ -362,14 +470,13 @@ foreach line $cells {
         error "dr$index is drawn at x = [lindex $dr 0], the array's pin at $x"
     }
     pin dr$index m1 $dr [expr {$index + 34}]
-    pin en$index m2 [at [dict get $block pins en] $cell_left $y0 $height $upper] [expr {$index + 3}]
+    set en_point($index) [at [dict get $block pins en] $cell_left $y0 $height $upper]
     lassign $ends($upper) x1 x2
     set ends($upper) [list [expr {min($x1, $cell_left)}] [expr {max($x2, $cell_left + $cell_width)}]]
 }
 foreach upper {0 1} name {lower upper} {
     puts [format "drivers: %s strip from x = %.2f to %.2f um, %.2f um tall" $name {*}$ends($upper) $height]
 }
-set right_end [expr {max([lindex $ends(0) 1], [lindex $ends(1) 1])}]
 
 # Branch ck to both strips from the middle of a metal5 crossing beside the array's cells
 # The array's vss rails fill every metal over its cells and leave metal5 free only
@@ -388,18 +495,6 @@ foreach y [list $lower_ck $upper_ck] upper {0 1} {
 rect m5 [expr {$crossing_x - 0.4}] [expr {$lower_ck - 0.4}] [expr {$crossing_x + 0.4}] [expr {$upper_ck + 0.4}]
 set branch [expr {$branch_y - $lower_ck}]
 puts [format "drivers: ck branches at x = %.1f um, y = %.2f um, %.1f um to each strip" $crossing_x $branch_y $branch]
-
-# Join the supplies of both strips beyond the array's right end
-set joins [list vdd [dict get $rows vdd] [expr {$right_end + 7.0}] vss [dict get $rows vss] [expr {$right_end + 10.0}]]
-foreach {net span x} $joins {
-    lassign $span y1 y2
-    set lower [list [expr {$bottom - $height + $y1}] [expr {$bottom - $height + $y2}]]
-    set upper [list [expr {$top + $height - $y2}] [expr {$top + $height - $y1}]]
-    rect m3 [lindex $ends(0) 1] [lindex $lower 0] [expr {$x + 1.5}] [lindex $lower 1]
-    rect m3 [lindex $ends(1) 1] [lindex $upper 0] [expr {$x + 1.5}] [lindex $upper 1]
-    rect m3 $x [lindex $lower 0] [expr {$x + 1.5}] [lindex $upper 1]
-    set point($net) [list [expr {$x + 0.75}] [expr {($bottom + $top) / 2}]]
-}
 
 # Place the clock tree mirrored under the lower strip's left end, its ck output toward the crossing
 set tree_width [dict get $tree width]
@@ -433,8 +528,202 @@ foreach net {vdd vss} x [list [expr {$tree_right - 1.0}] [expr {$tree_right - 2.
     rect via3 [expr {$x - 0.5}] [expr {$tree_y + $t1 + 0.3}] [expr {$x + 0.5}] [expr {$tree_y + $t2 - 0.3}]
     rect via3 [expr {$x - 0.5}] [expr {$strip_y + $s1 + 0.3}] [expr {$x + 0.5}] [expr {$strip_y + $s2 - 0.3}]
 }
-pin vdd m3 $point(vdd) 65
-pin vss m3 $point(vss) 66
+
+# Map a distance from a strip's outer edge, counted toward the array, to y
+proc level {upper b} {
+    global bottom top height
+    return [expr {$upper ? $top + $height - $b : $bottom - $height + $b}]
+}
+
+# Paint a box given by x and by distances from a strip's outer edge
+proc strip_rect {layers upper x1 b1 x2 b2} {
+    set y1 [level $upper $b1]
+    set y2 [level $upper $b2]
+    rect $layers $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+}
+
+# Lay a capacitor row along each strip's outer edge, the lower one clear of the clock tree
+lassign [dict get $rows vss] vss1 vss2
+lassign [dict get $rows vdd] vdd1 vdd2
+set vss_edge [expr {-$band_gap - 0.4}]
+set band(0) [list [expr {$tree_right + 2.0}] [expr {$tree_right + 2.0 + 2 * [dict get $lower_row half]}]]
+set band(1) [list [expr {-[dict get $upper_row half]}] [dict get $upper_row half]]
+if {[lindex $band(0) 1] > [lindex $ends(0) 1] || [lindex $band(1) 1] > [lindex $ends(1) 1]} {
+    error "a capacitor row is longer than its strip"
+}
+foreach upper {0 1} row [list $lower_row $upper_row] {
+    lassign $band($upper) x1 x2
+    place_row $row [expr {($x1 + $x2) / 2}] [level $upper $vss_edge] $upper
+    tap $x1 $x2 [level $upper $vss_edge]
+    set gate_edge($upper) [expr {$vss_edge - [dict get $row height]}]
+
+    # Join the row's vss bar to the strip's vss rail on metal3
+    strip_rect m3 $upper $x1 [expr {$vss_edge - 0.85}] $x2 $vss2
+    strip_rect via2 $upper [expr {$x1 + 0.3}] [expr {$vss_edge - 0.75}] [expr {$x2 - 0.3}] [expr {$vss_edge + 0.2}]
+    puts [format "drivers: %d capacitor fingers from (%.2f, %.2f) to (%.2f, %.2f)" [dict get $row fingers] \
+        $x1 [expr {min([level $upper $gate_edge($upper)], [level $upper 0])}] $x2 [expr {max([level $upper $gate_edge($upper)], [level $upper 0])}]]
+}
+
+# Stack the damper rows beyond the upper capacitor row, vss and damp edges shared in pairs
+set damper_half [dict get $damper_row half]
+set y [expr {[level 1 $gate_edge(1)] + 1.0}]
+set vss_seams [list $y]
+set damp_seams {}
+for {set k 0} {$k < $damper_rows} {incr k} {
+    if {$k % 2 == 0} {
+        set y [place_row $damper_row 0 $y 1]
+        lappend damp_seams $y
+    } else {
+        set y [expr {$y + [dict get $damper_row height]}]
+        place_row $damper_row 0 $y 0
+        lappend vss_seams $y
+    }
+}
+foreach seam $vss_seams {
+    tap -$damper_half $damper_half $seam
+}
+set damper_top [expr {[lindex $vss_seams end] + 0.4}]
+puts [format "drivers: %d damper fingers from (%.2f, %.2f) to (%.2f, %.2f)" [expr {$damper_rows * $damper_fingers}] \
+    -$damper_half [expr {[lindex $vss_seams 0] - 0.4}] $damper_half $damper_top]
+
+# Place the damping resistors beside the first damper row, heads alternating vdd and damp
+set cx [expr {$damper_half + 5.5}]
+set cy [expr {[lindex $vss_seams 0] + 4.5}]
+box values 0 0 0 0
+getcell $resistor child 0 0 parent [um $cx] [um $cy]
+set vdd_bar [list [expr {$cx - 1.93}] [expr {$cx - 0.35}]]
+set damp_bar [list [expr {$cx + 0.35}] [expr {$cx + 1.93}]]
+for {set k 0} {$k <= $resistors} {incr k} {
+    lassign [expr {$k % 2 ? $damp_bar : $vdd_bar}] x1 x2
+    set y [expr {$cy + $head + $k * $head_pitch}]
+    rect via2 [expr {$x1 + 0.1}] [expr {$y - 0.1}] [expr {$x2 - 0.1}] [expr {$y + 0.1}]
+}
+set last [expr {$cy + $head + $resistors * $head_pitch}]
+lassign $vdd_bar x1 x2
+set gate_y [level 1 $gate_edge(1)]
+rect m3 $x1 [expr {$gate_y - 0.6}] $x2 [expr {$last + 0.2}]
+lassign $damp_bar x1 x2
+set seam [lindex $damp_seams 0]
+rect m3 $x1 [expr {$cy + $head + $head_pitch - 0.2}] $x2 [expr {$seam + 0.6}]
+set gate_bar [dict get $damper_row gate_bar]
+rect m2 $damper_half [expr {$seam - $gate_bar}] [expr {$x2 + 0.1}] [expr {$seam + $gate_bar}]
+rect via2 [expr {$x1 + 0.1}] [expr {$seam - $gate_bar + 0.1}] [expr {$x2 - 0.1}] [expr {$seam + $gate_bar - 0.1}]
+puts [format "drivers: %d damping resistors at (%.2f, %.2f)" $resistors $cx $cy]
+
+# Lead each en line out across the capacitor rows on metal4, except above the clock tree
+set outer(0) $gate_edge(0)
+set outer(1) [expr {$top + $height - $damper_top}]
+set blocked(0) [list [list [expr {$tree_right - 3.1}] [expr {$tree_right - 0.5}]]]
+set blocked(1) [list [list [expr {$cx - 2.3}] [expr {$cx + 2.3}]]]
+foreach index [lsort -integer [array names en_point]] {
+    lassign $en_point($index) x y
+    set upper [expr {$y > $top}]
+    if {!$upper && $x < $tree_right} {
+        pin en$index m2 $en_point($index) [expr {$index + 3}]
+        continue
+    }
+    strip_rect {via2 via3} $upper [expr {$x - 0.1}] 2.95 [expr {$x + 0.1}] 3.35
+    strip_rect m3 $upper [expr {$x - 0.25}] 2.75 [expr {$x + 0.25}] 3.55
+    strip_rect m4 $upper [expr {$x - 0.15}] $outer($upper) [expr {$x + 0.15}] 3.55
+    pin en$index m4 [list $x [level $upper [expr {$outer($upper) + 0.1}]]] [expr {$index + 3}]
+    lappend blocked($upper) [list [expr {$x - 0.15}] [expr {$x + 0.15}]]
+}
+
+# Lay the top-metal lanes along both strips and join them in a column at each end
+# vss runs on TopMetal1 and vdd on TopMetal2. The left column stands in the array's
+# free column over the ck crossing, and the right one beyond the array's right end.
+set tm1_left [expr {$strap_edge + 1.7}]
+set tm2_left [expr {$strap_edge + 2.0}]
+set column_left [expr {$array_right + 2.6}]
+set column_right [expr {$column_left + $column_width}]
+foreach upper {0 1} {
+    strip_rect m6 $upper $tm1_left -12.4 $column_right 6.4
+    strip_rect m7 $upper $tm2_left -12.4 $column_right 10.9
+}
+set y1 [level 0 -12.4]
+set y2 [level 1 -12.4]
+rect m6 $tm1_left $y1 [expr {[lindex $ends(1) 0] - 1.7}] $y2
+rect m7 $tm2_left $y1 [expr {[lindex $ends(1) 0] - 2.0}] $y2
+rect {m6 m7} $column_left $y1 $column_right $y2
+
+# Feed each strip's rails from the lanes, vdd straps and vss stacks alternating along it
+# A strap lands on its capacitor row's gate bar wherever the row lies under it.
+set gate_bar [dict get $lower_row gate_bar]
+foreach upper {0 1} {
+    lassign $band($upper) band_left band_right
+    set straps($upper) {}
+    set stacks($upper) {}
+    set k 0
+    foreach x [slots {*}$ends($upper) $blocked($upper) $slot_step] {
+        if {[incr k] % 2} {
+            lappend straps($upper) $x
+            strip_rect {via3 via4} $upper [expr {$x - 0.8}] [expr {$vdd1 + 0.2}] [expr {$x + 0.8}] [expr {$vdd2 - 0.2}]
+            strip_rect {m4 m5} $upper [expr {$x - 1.0}] $vdd1 [expr {$x + 1.0}] $vdd2
+            strip_rect via5 $upper [expr {$x - 0.9}] [expr {$vdd1 + 0.1}] [expr {$x + 0.9}] [expr {$vdd2 - 0.1}]
+            strip_rect {m6 via6} $upper [expr {$x - 1.95}] [expr {$vdd1 - 0.45}] [expr {$x + 1.95}] [expr {$vdd2 + 0.45}]
+            if {$x - 1.5 > $band_left && $x + 1.5 < $band_right} {
+                strip_rect {m4 m5} $upper [expr {$x - 1.0}] $gate_edge($upper) [expr {$x + 1.0}] $vdd2
+                strip_rect {via3 via4} $upper [expr {$x - 0.8}] [expr {$gate_edge($upper) + 0.1}] [expr {$x + 0.8}] [expr {$gate_edge($upper) + $gate_bar - 0.1}]
+            }
+        } else {
+            lappend stacks($upper) $x
+            set low [expr {$x - 1.5 > $band_left && $x + 1.5 < $band_right ? $vss_edge - 0.85 : $vss1}]
+            strip_rect {via3 via4} $upper [expr {$x - 0.8}] [expr {$low + 0.2}] [expr {$x + 0.8}] [expr {$vss2 - 0.2}]
+            strip_rect {m4 m5} $upper [expr {$x - 1.0}] $low [expr {$x + 1.0}] $vss2
+            strip_rect via5 $upper [expr {$x - 0.9}] [expr {$low + 0.1}] [expr {$x + 0.9}] [expr {$vss2 - 0.1}]
+        }
+    }
+    puts [format "drivers: %s strip fed by %d vdd straps and %d vss stacks" [expr {$upper ? "upper" : "lower"}] \
+        [llength $straps($upper)] [llength $stacks($upper)]]
+}
+
+# Join the damper's bars with metal3 spines, and run the vss spines down to the upper row's vss plate where no strap lands
+set c0 [dict get $damper_row c0]
+set pitch [dict get $damper_row pitch]
+set plate [level 1 [expr {$vss_edge - 0.85}]]
+set crossings {}
+for {set k 0} {$k <= $damper_fingers} {incr k $spine_fingers} {
+    set x [expr {$c0 + $k * $pitch}]
+    if {($k / $spine_fingers) % 2} {
+        rect m3 [expr {$x - 0.75}] [expr {[lindex $damp_seams 0] - 0.6}] [expr {$x + 0.75}] [expr {[lindex $damp_seams end] + 0.6}]
+        foreach seam $damp_seams {
+            rect via2 [expr {$x - 0.55}] [expr {$seam - $gate_bar + 0.1}] [expr {$x + 0.55}] [expr {$seam + $gate_bar - 0.1}]
+        }
+        continue
+    }
+    set low [expr {[lindex $vss_seams 0] - 0.3}]
+    if {[lsearch -exact [lmap strap $straps(1) {expr {abs($strap - $x) < 2.05}}] 1] < 0} {
+        set low [expr {$plate - 0.5}]
+        lappend crossings $x
+    }
+    rect m3 [expr {$x - 0.75}] $low [expr {$x + 0.75}] [expr {[lindex $vss_seams end] + 0.3}]
+    foreach seam $vss_seams {
+        rect via2 [expr {$x - 0.55}] [expr {$seam - 0.2}] [expr {$x + 0.55}] [expr {$seam + 0.2}]
+    }
+}
+
+# Lay each capacitor row's gate bar on metal3 as well, broken where a damper spine crosses it
+set gaps(0) {}
+set gaps(1) $crossings
+foreach upper {0 1} {
+    lassign $band($upper) x1 x2
+    set ge $gate_edge($upper)
+    foreach gap [concat $gaps($upper) [list [expr {$x2 + 1.05}]]] {
+        set right [expr {$gap - 1.05}]
+        if {$right - $x1 > 2.0} {
+            strip_rect m3 $upper $x1 $ge $right [expr {$ge + $gate_bar}]
+            strip_rect via2 $upper [expr {$x1 + 0.3}] [expr {$ge + 0.1}] [expr {$right - 0.3}] [expr {$ge + $gate_bar - 0.1}]
+        }
+        set x1 [expr {$gap + 1.05}]
+    }
+}
+
+# Pin the supplies on the right column
+set xp [expr {($column_left + $column_right) / 2}]
+pin vdd m7 [list $xp [expr {($y1 + $y2) / 2 - 2.0}]] 65
+pin vss m6 [list $xp [expr {($y1 + $y2) / 2 + 2.0}]] 66
+puts [format "drivers: vdd on TopMetal2 and vss on TopMetal1, columns at x = %.2f to %.2f and %.2f to %.2f um, from y = %.2f to %.2f um" \
+    $tm1_left [expr {[lindex $ends(1) 0] - 1.7}] $column_left $column_right $y1 $y2]
 
 # Report the ck line's length, along both strips from the crossing, the branches and the feed
 set strips [expr {[lindex $ends(0) 1] + [lindex $ends(1) 1] - 2 * $crossing_x}]
