@@ -630,24 +630,28 @@ foreach index [lsort -integer [array names en_point]] {
 }
 
 # Lay the top-metal lanes along both strips and join them in a column at each end
-# vss runs on TopMetal1 and vdd on TopMetal2. The left column stands in the array's
-# free column over the ck crossing, and the right one beyond the array's right end.
+# vss runs on TopMetal1 and vdd on TopMetal2, and neither lane covers the ck line.
+# The two vdd lanes of a strip stand 5 um apart, as the kit's TM2.bR wants for long parallel runs.
+# The left column stands in the array's free column with the least TopMetal1 over
+# the ck crossing, and the right one beyond the array's right end.
 set tm1_left [expr {$strap_edge + 1.7}]
 set tm2_left [expr {$strap_edge + 2.0}]
 set column_left [expr {$array_right + 2.6}]
 set column_right [expr {$column_left + $column_width}]
 foreach upper {0 1} {
-    strip_rect m6 $upper $tm1_left -12.4 $column_right 6.4
-    strip_rect m7 $upper $tm2_left -12.4 $column_right 10.9
+    strip_rect m6 $upper $tm1_left -12.4 $column_right 2.45
+    strip_rect m7 $upper $tm2_left -12.4 $column_right 2.45
+    strip_rect m7 $upper $tm2_left 7.5 $column_right 10.9
 }
 set y1 [level 0 -12.4]
 set y2 [level 1 -12.4]
-rect m6 $tm1_left $y1 [expr {[lindex $ends(1) 0] - 1.7}] $y2
+rect m6 $tm1_left $y1 [expr {$tm1_left + 1.8}] $y2
 rect m7 $tm2_left $y1 [expr {[lindex $ends(1) 0] - 2.0}] $y2
 rect {m6 m7} $column_left $y1 $column_right $y2
 
 # Feed each strip's rails from the lanes, vdd straps and vss stacks alternating along it
-# A strap lands on its capacitor row's gate bar wherever the row lies under it.
+# A strap lands on its capacitor row's gate bar wherever the row lies under it, and
+# crosses the strip on metal5 only, which keeps it farther from the ck line.
 set gate_bar [dict get $lower_row gate_bar]
 foreach upper {0 1} {
     lassign $band($upper) band_left band_right
@@ -662,7 +666,8 @@ foreach upper {0 1} {
             strip_rect via5 $upper [expr {$x - 0.9}] [expr {$vdd1 + 0.1}] [expr {$x + 0.9}] [expr {$vdd2 - 0.1}]
             strip_rect {m6 via6} $upper [expr {$x - 1.95}] [expr {$vdd1 - 0.45}] [expr {$x + 1.95}] [expr {$vdd2 + 0.45}]
             if {$x - 1.5 > $band_left && $x + 1.5 < $band_right} {
-                strip_rect {m4 m5} $upper [expr {$x - 1.0}] $gate_edge($upper) [expr {$x + 1.0}] $vdd2
+                strip_rect m5 $upper [expr {$x - 1.0}] $gate_edge($upper) [expr {$x + 1.0}] $vdd2
+                strip_rect m4 $upper [expr {$x - 1.0}] $gate_edge($upper) [expr {$x + 1.0}] [expr {$gate_edge($upper) + $gate_bar}]
                 strip_rect {via3 via4} $upper [expr {$x - 0.8}] [expr {$gate_edge($upper) + 0.1}] [expr {$x + 0.8}] [expr {$gate_edge($upper) + $gate_bar - 0.1}]
             }
         } else {
@@ -723,7 +728,7 @@ set xp [expr {($column_left + $column_right) / 2}]
 pin vdd m7 [list $xp [expr {($y1 + $y2) / 2 - 2.0}]] 65
 pin vss m6 [list $xp [expr {($y1 + $y2) / 2 + 2.0}]] 66
 puts [format "drivers: vdd on TopMetal2 and vss on TopMetal1, columns at x = %.2f to %.2f and %.2f to %.2f um, from y = %.2f to %.2f um" \
-    $tm1_left [expr {[lindex $ends(1) 0] - 1.7}] $column_left $column_right $y1 $y2]
+    $tm1_left [expr {[lindex $ends(1) 0] - 2.0}] $column_left $column_right $y1 $y2]
 
 # Report the ck line's length, along both strips from the crossing, the branches and the feed
 set strips [expr {[lindex $ends(0) 1] + [lindex $ends(1) 1] - 2 * $crossing_x}]
