@@ -560,8 +560,10 @@ foreach upper {0 1} row [list $lower_row $upper_row] {
     # Join the row's vss bar to the strip's vss rail on metal3
     strip_rect m3 $upper $x1 [expr {$vss_edge - 0.85}] $x2 $vss2
     strip_rect via2 $upper [expr {$x1 + 0.3}] [expr {$vss_edge - 0.75}] [expr {$x2 - 0.3}] [expr {$vss_edge + 0.2}]
+    set y1 [level $upper $gate_edge($upper)]
+    set y2 [level $upper -$band_gap]
     puts [format "drivers: %d capacitor fingers from (%.2f, %.2f) to (%.2f, %.2f)" [dict get $row fingers] \
-        $x1 [expr {min([level $upper $gate_edge($upper)], [level $upper 0])}] $x2 [expr {max([level $upper $gate_edge($upper)], [level $upper 0])}]]
+        $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]]
 }
 
 # Stack the damper rows beyond the upper capacitor row, vss and damp edges shared in pairs
