@@ -98,14 +98,15 @@ xdut clk hold en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 e
 + dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15
 + dr16 dr17 dr18 dr19 dr20 dr21 dr22 dr23 dr24 dr25 dr26 dr27 dr28 dr29 dr30 vdd 0 drivers
 
-* Each power is averaged over the last four of eight RF cycles, and every run measures
+* Each power is averaged over the last 4 of 16 RF cycles, after the ring of the bond wire on the
+* decoupling (about 350 MHz) has died away, and every run measures
 * under names of its own, so that a failed measure stops the deck.
 .control
 echo "drive: code 31, every enable high"
-tran 2p 3.33336n 0 5p
-meas tran supply_all avg v(vdd) from=1.66668n to=3.33336n
-meas tran current_all avg i(vdd) from=1.66668n to=3.33336n
-meas tran current_final avg i(vfinal) from=1.66668n to=3.33336n
+tran 2p 6.66672n 0 5p
+meas tran supply_all avg v(vdd) from=5.00004n to=6.66672n
+meas tran current_all avg i(vdd) from=5.00004n to=6.66672n
+meas tran current_final avg i(vfinal) from=5.00004n to=6.66672n
 let driver_mw = -1000 * supply_all * current_all
 let final_mw = -1000 * supply_all * current_final
 print driver_mw final_mw
@@ -116,9 +117,9 @@ alterparam on2=0
 alterparam on3=0
 alterparam on4=0
 reset
-tran 2p 3.33336n 0 5p
-meas tran supply_none avg v(vdd) from=1.66668n to=3.33336n
-meas tran current_none avg i(vdd) from=1.66668n to=3.33336n
+tran 2p 6.66672n 0 5p
+meas tran supply_none avg v(vdd) from=5.00004n to=6.66672n
+meas tran current_none avg i(vdd) from=5.00004n to=6.66672n
 let clktree_mw = -1000 * supply_none * current_none
 print clktree_mw
 set clktree = "$&clktree_mw"
@@ -126,9 +127,9 @@ set clktree = "$&clktree_mw"
 echo "drive: segment 1 alone"
 alterparam on1=1
 reset
-tran 2p 3.33336n 0 5p
-meas tran supply_1 avg v(vdd) from=1.66668n to=3.33336n
-meas tran current_1 avg i(vdd) from=1.66668n to=3.33336n
+tran 2p 6.66672n 0 5p
+meas tran supply_1 avg v(vdd) from=5.00004n to=6.66672n
+meas tran current_1 avg i(vdd) from=5.00004n to=6.66672n
 let segment1_mw = -1000 * supply_1 * current_1 - $clktree
 print segment1_mw
 
@@ -136,9 +137,9 @@ echo "drive: segment 2 alone"
 alterparam on1=0
 alterparam on2=1
 reset
-tran 2p 3.33336n 0 5p
-meas tran supply_2 avg v(vdd) from=1.66668n to=3.33336n
-meas tran current_2 avg i(vdd) from=1.66668n to=3.33336n
+tran 2p 6.66672n 0 5p
+meas tran supply_2 avg v(vdd) from=5.00004n to=6.66672n
+meas tran current_2 avg i(vdd) from=5.00004n to=6.66672n
 let segment2_mw = -1000 * supply_2 * current_2 - $clktree
 print segment2_mw
 
@@ -146,9 +147,9 @@ echo "drive: segment 3 alone"
 alterparam on2=0
 alterparam on3=1
 reset
-tran 2p 3.33336n 0 5p
-meas tran supply_3 avg v(vdd) from=1.66668n to=3.33336n
-meas tran current_3 avg i(vdd) from=1.66668n to=3.33336n
+tran 2p 6.66672n 0 5p
+meas tran supply_3 avg v(vdd) from=5.00004n to=6.66672n
+meas tran current_3 avg i(vdd) from=5.00004n to=6.66672n
 let segment3_mw = -1000 * supply_3 * current_3 - $clktree
 print segment3_mw
 
@@ -156,9 +157,9 @@ echo "drive: segment 4 alone"
 alterparam on3=0
 alterparam on4=1
 reset
-tran 2p 3.33336n 0 5p
-meas tran supply_4 avg v(vdd) from=1.66668n to=3.33336n
-meas tran current_4 avg i(vdd) from=1.66668n to=3.33336n
+tran 2p 6.66672n 0 5p
+meas tran supply_4 avg v(vdd) from=5.00004n to=6.66672n
+meas tran current_4 avg i(vdd) from=5.00004n to=6.66672n
 let segment4_mw = -1000 * supply_4 * current_4 - $clktree
 print segment4_mw
 .endc
