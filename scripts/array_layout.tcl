@@ -52,6 +52,12 @@ set strap_height 3.0
 set strap_width 5.0
 set gap 1.2
 
+# Size the vss return over the bus in um, with the x of its fingers
+set return_width 6.7
+set finger_width 2.4
+set end_width 3.0
+set return_fingers {-40 40 120}
+
 # Create a device from the kit's generator and read its geometry
 proc device {type args} {
     set name [magic::gencell_makecell sg13g2::$type {*}$args doports 1]
@@ -391,10 +397,28 @@ mirrored via6 $left 0.2 $right [expr {$strap_height - 0.2}]
 mirrored {m3 m4} $left $c1 $right $c2
 mirrored m5 $left [expr {$v2 + 0.26}] $right [expr {$c1 + 0.9}]
 mirrored m6 $left [expr {$v2 + 2}] $right [expr {$v2 + 6.9}]
-mirrored m7 $left [expr {$v2 + 2}] [expr {$right - 1}] [expr {$v2 + 6.9}]
 mirrored via4 $left [expr {$c1 + 0.2}] $right [expr {$c1 + 0.7}]
 mirrored via5 $left [expr {$v2 + 2.5}] $right [expr {$c2 - 1.5}]
-mirrored via6 $left [expr {$v2 + 2.2}] [expr {$right - 1.5}] [expr {$v2 + 6.7}]
+
+# Break the vcas TopMetal2 where the vss fingers cross it, vcas keeping its lower straps under the gaps
+set from [expr {$left + $end_width + 2}]
+foreach x [concat $return_fingers [expr {$right + 1 + $finger_width / 2}]] {
+    set to [expr {$x - $finger_width / 2 - 2}]
+    mirrored m7 $from [expr {$v2 + 2}] $to [expr {$v2 + 6.9}]
+    mirrored via6 [expr {$from + 0.5}] [expr {$v2 + 2.2}] [expr {$to - 0.5}] [expr {$v2 + 6.7}]
+    set from [expr {$x + $finger_width / 2 + 2}]
+}
+
+# Return vss on a TopMetal2 band over the bus, joined to both rails by fingers and at both ends
+# The band stays under 6.78 um wide, so that it keeps the 5 um of TM2.bR from the vcas straps.
+# Few fingers are drawn, because each gap in the vcas TopMetal2 raises the vcas resistance.
+set band [list [expr {$height - $return_width / 2}] [expr {$height + $return_width / 2}]]
+rect m7 $left [lindex $band 0] [expr {$right + 1 + $strap_width}] [lindex $band 1]
+rect m7 $left $v1 [expr {$left + $end_width}] [expr {$top - $v1}]
+foreach x $return_fingers {
+    mirrored m7 [expr {$x - $finger_width / 2}] $v1 [expr {$x + $finger_width / 2}] [lindex $band 0]
+}
+puts [format "array: vss band on TopMetal2 from y = %.2f to %.2f um, fingers at x = %s um" {*}$band [join $return_fingers ", "]]
 
 # Draw the low-loss rows of one end, bars from x0, a pair of rows on each vdrv rail
 # Each pair's gate bars meet over the rail, and vss spines on metal3 cross them from
