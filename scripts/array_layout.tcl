@@ -56,7 +56,8 @@ set gap 1.2
 set return_width 6.7
 set finger_width 2.4
 set end_width 3.0
-set return_fingers {-40 40 120}
+set return_fingers {-40 40}
+set plate_from 115.0
 
 # Create a device from the kit's generator and read its geometry
 proc device {type args} {
@@ -402,7 +403,7 @@ mirrored via5 $left [expr {$v2 + 2.5}] $right [expr {$c2 - 1.5}]
 
 # Break the vcas TopMetal2 where the vss fingers cross it, vcas keeping its lower straps under the gaps
 set from [expr {$left + $end_width + 2}]
-foreach x [concat $return_fingers [expr {$right + 1 + $finger_width / 2}]] {
+foreach x [concat $return_fingers [expr {$plate_from + $finger_width / 2}]] {
     set to [expr {$x - $finger_width / 2 - 2}]
     mirrored m7 $from [expr {$v2 + 2}] $to [expr {$v2 + 6.9}]
     mirrored via6 [expr {$from + 0.5}] [expr {$v2 + 2.2}] [expr {$to - 0.5}] [expr {$v2 + 6.7}]
@@ -413,12 +414,18 @@ foreach x [concat $return_fingers [expr {$right + 1 + $finger_width / 2}]] {
 # The band stays under 6.78 um wide, so that it keeps the 5 um of TM2.bR from the vcas straps.
 # Few fingers are drawn, because each gap in the vcas TopMetal2 raises the vcas resistance.
 set band [list [expr {$height - $return_width / 2}] [expr {$height + $return_width / 2}]]
-rect m7 $left [lindex $band 0] [expr {$right + 1 + $strap_width}] [lindex $band 1]
+rect m7 $left [lindex $band 0] [expr {$plate_from + 2}] [lindex $band 1]
 rect m7 $left $v1 [expr {$left + $end_width}] [expr {$top - $v1}]
 foreach x $return_fingers {
     mirrored m7 [expr {$x - $finger_width / 2}] $v1 [expr {$x + $finger_width / 2}] [lindex $band 0]
 }
-puts [format "array: vss band on TopMetal2 from y = %.2f to %.2f um, fingers at x = %s um" {*}$band [join $return_fingers ", "]]
+
+# Fill the last stretch before the pin's strap from rail to rail, in two plates split by a slit over the bus
+# All the return current crosses this stretch, and little vcas current is left there, so vcas gives up
+# its TopMetal2 to it. The plates stay under 50 um long, which keeps TM2.bR off their 2.19 um to the vdrv rails.
+mirrored m7 $plate_from $v1 [expr {$right + 1}] [expr {$height - 1}]
+puts [format "array: vss band on TopMetal2 from y = %.2f to %.2f um, fingers at x = %s um, plates from x = %.2f um" \
+    {*}$band [join $return_fingers ", "] $plate_from]
 
 # Draw the low-loss rows of one end, bars from x0, a pair of rows on each vdrv rail
 # Each pair's gate bars meet over the rail, and vss spines on metal3 cross them from
