@@ -413,6 +413,8 @@ foreach x [concat $return_fingers [expr {$plate_from + $finger_width / 2}]] {
 # Return vss on a TopMetal2 band over the bus, joined to both rails by fingers and at both ends
 # The band stays under 6.78 um wide, so that it keeps the 5 um of TM2.bR from the vcas straps.
 # Few fingers are drawn, because each gap in the vcas TopMetal2 raises the vcas resistance.
+# The left end's strap stays inside the rows, clear of the vdrv column, and reaches the vss over
+# the left rows through the rails' lower metals.
 set band [list [expr {$height - $return_width / 2}] [expr {$height + $return_width / 2}]]
 rect m7 $left [lindex $band 0] [expr {$plate_from + 2}] [lindex $band 1]
 rect m7 $left $v1 [expr {$left + $end_width}] [expr {$top - $v1}]
@@ -422,7 +424,8 @@ foreach x $return_fingers {
 
 # Fill the last stretch before the pin's strap from rail to rail, in two plates split by a slit over the bus
 # All the return current crosses this stretch, and little vcas current is left there, so vcas gives up
-# its TopMetal2 to it. The plates stay under 50 um long, which keeps TM2.bR off their 2.19 um to the vdrv rails.
+# its TopMetal2 to it. The slit keeps each plate under the 30 um that TopMetal2 may be wide without slits,
+# and the plates stay under 50 um long, which keeps TM2.bR off their 2.19 um to the vdrv rails.
 mirrored m7 $plate_from $v1 [expr {$right + 1}] [expr {$height - 1}]
 puts [format "array: vss band on TopMetal2 from y = %.2f to %.2f um, fingers at x = %s um, plates from x = %.2f um" \
     {*}$band [join $return_fingers ", "] $plate_from]
