@@ -52,6 +52,13 @@ set strap_height 3.0
 set strap_width 5.0
 set gap 1.2
 
+# Size the vss return over the bus in um, with the x of its fingers
+set return_width 6.7
+set finger_width 2.4
+set end_width 3.0
+set return_fingers {-40 40}
+set plate_from 115.0
+
 # Create a device from the kit's generator and read its geometry
 proc device {type args} {
     set name [magic::gencell_makecell sg13g2::$type {*}$args doports 1]
@@ -391,10 +398,37 @@ mirrored via6 $left 0.2 $right [expr {$strap_height - 0.2}]
 mirrored {m3 m4} $left $c1 $right $c2
 mirrored m5 $left [expr {$v2 + 0.26}] $right [expr {$c1 + 0.9}]
 mirrored m6 $left [expr {$v2 + 2}] $right [expr {$v2 + 6.9}]
-mirrored m7 $left [expr {$v2 + 2}] [expr {$right - 1}] [expr {$v2 + 6.9}]
 mirrored via4 $left [expr {$c1 + 0.2}] $right [expr {$c1 + 0.7}]
 mirrored via5 $left [expr {$v2 + 2.5}] $right [expr {$c2 - 1.5}]
-mirrored via6 $left [expr {$v2 + 2.2}] [expr {$right - 1.5}] [expr {$v2 + 6.7}]
+
+# Break the vcas TopMetal2 where the vss fingers cross it, vcas keeping its lower straps under the gaps
+set from [expr {$left + $end_width + 2}]
+foreach x [concat $return_fingers [expr {$plate_from + $finger_width / 2}]] {
+    set to [expr {$x - $finger_width / 2 - 2}]
+    mirrored m7 $from [expr {$v2 + 2}] $to [expr {$v2 + 6.9}]
+    mirrored via6 [expr {$from + 0.5}] [expr {$v2 + 2.2}] [expr {$to - 0.5}] [expr {$v2 + 6.7}]
+    set from [expr {$x + $finger_width / 2 + 2}]
+}
+
+# Return vss on a TopMetal2 band over the bus, joined to both rails by fingers and at both ends
+# The band stays under 6.78 um wide, so that it keeps the 5 um of TM2.bR from the vcas straps.
+# Few fingers are drawn, because each gap in the vcas TopMetal2 raises the vcas resistance.
+# The left end's strap stays inside the rows, clear of the vdrv column, and reaches the vss over
+# the left rows through the rails' lower metals.
+set band [list [expr {$height - $return_width / 2}] [expr {$height + $return_width / 2}]]
+rect m7 $left [lindex $band 0] [expr {$plate_from + 2}] [lindex $band 1]
+rect m7 $left $v1 [expr {$left + $end_width}] [expr {$top - $v1}]
+foreach x $return_fingers {
+    mirrored m7 [expr {$x - $finger_width / 2}] $v1 [expr {$x + $finger_width / 2}] [lindex $band 0]
+}
+
+# Fill the last stretch before the pin's strap from rail to rail, in two plates split by a slit over the bus
+# All the return current crosses this stretch, and little vcas current is left there, so vcas gives up
+# its TopMetal2 to it. The slit keeps each plate under the 30 um that TopMetal2 may be wide without slits,
+# and the plates stay under 50 um long, which keeps TM2.bR off their 2.19 um to the vdrv rails.
+mirrored m7 $plate_from $v1 [expr {$right + 1}] [expr {$height - 1}]
+puts [format "array: vss band on TopMetal2 from y = %.2f to %.2f um, fingers at x = %s um, plates from x = %.2f um" \
+    {*}$band [join $return_fingers ", "] $plate_from]
 
 # Draw the low-loss rows of one end, bars from x0, a pair of rows on each vdrv rail
 # Each pair's gate bars meet over the rail, and vss spines on metal3 cross them from
