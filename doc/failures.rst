@@ -1077,3 +1077,162 @@ and crowbar current (2.0 mW before the change) would have to fall by two
 thirds. Attempt 1 shows that the chain stops switching at the slow corners
 long before that. The rest of the saving has to come from
 the drawn wire, first the final inverter's gate strap in the array.
+
+Supply fed through a bond wire
+------------------------------
+
+Every testbench fed ``vdd`` from an ideal source at the pin, and the core had
+no decoupling on ``vdd`` or ``vdrv``. A scratch run of the codes testbench's
+deck at code 31 on the extracted core, with ``vdd`` through 1 nH and 0.2 ohm
+and nothing else changed, gave 9.58 dBm, a 41.8 % switch-gate duty cycle and
+12.22 mW of driver power at tt, three rows that were met with the ideal feed.
+At ss_hot code 31 fell to -5.11 dBm and its last two windows still differed
+by 1.6 % of full scale, so the codes testbench would have refused it as not
+settled. The pin swung from 1.02 to 1.43 V at tt in every cycle.
+
+The decoupling is split as planned (``cells/supplydec.sp``, one in the drivers
+on ``vdd`` and one in the array on ``vdrv``). Each holds a low-loss part of
+50 pF in 10 um by 1 um lv fingers and a damper of 150 pF behind 6.2 ohm of
+rppd, so that the joined core has 100 pF against 300 pF behind 3.1 ohm. The
+kit's lv model puts about 2.6 ohm of gate resistance on each 5 um by 1 um
+finger and no channel resistance, so a long-gate MOS capacitor would not damp
+in simulation, and the damper's loss is a resistor. Scratch runs of the same
+deck with the decoupling added in schematic form sized it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decoupling of the joined core
+     - tt
+     - ss_hot
+     - What it showed
+   * - none
+     - 9.58 dBm, duty 41.8 %
+     - -5.11 dBm, not settled
+     - the failing case above
+   * - 10 pF low-loss, 30 pF damper behind 3.1 ohm
+     - 10.34 dBm, duty 49.95 %, pin ripple 54 mV
+     - 5.16 dBm, duty 45.3 %
+     - missed the 47 % duty-cycle row at ss_hot and ss_cold. The kit's ``w``
+       is the total width of all ``ng`` fingers, and the first cell gave each
+       copy a tenth of the intended width.
+   * - 50 pF low-loss, 150 pF behind 4.5 ohm
+     - 10.31 dBm, duty 49.45 %
+     - 5.92 dBm, duty 47.52 %
+     - held every row at both corners, with 31 mV of droop after the clock
+       starts at tt
+   * - 100 pF low-loss, 300 pF behind 3.1 ohm
+     - 10.29 dBm, duty 49.21 %, pin ripple 10 mV
+     - 5.97 dBm, duty 47.59 %
+     - held every row at all four corners (ss_cold 30.5 %, the closest), as
+       with the ideal feed within 0.05 dB. This is the size drawn.
+
+An AC run of the decoupling cells with the bond wire (scratch, schematic)
+gives a peak of 3.3 ohm at 417 MHz at tt (3.5 ohm at ss_hot, 3.2 ohm at
+ff_cold) and 0.68 ohm at 2.4 GHz. The gate oxide leaks 15 uA at tt and 54 uA
+at ff_cold.
+
+The drive testbench of the drivers alone first averaged its power over cycles
+4 to 8, while the bond wire still rang on the drivers' 200 pF (near 350 MHz).
+Its figure moved by up to 0.06 mW between layouts of the same circuit. It now
+averages over cycles 12 to 16, and reads 5.323 mW at tt, as a 20 ns run does.
+
+Cascode gate resistance in the merged array
+-------------------------------------------
+
+``scripts/merge_fingers.py`` wrote each cell's cascode fingers as one device
+with ``ng`` fingers. The kit's hv model adds its gate-resistance offset
+(35 ohm) once a device, whatever its ``ng``, so in an AC run of the kit's
+model a 36-finger cascode showed 37.3 ohm in series with its gate, against
+1.46 ohm for the same 36 fingers as single devices, which is what the drawn
+cell is (every finger has its own gate contact on the metal1 strap). With
+37 ohm the cascode gate did not follow ``vcas`` at 2.4 GHz. The merge now
+writes the hv transistors as single fingers with ``m``, and the schematic's
+cascode is written the same way. Each finger then also carries the kit's
+single-finger fringe term, 27 fF more on a 36-finger cascode (12 %).
+
+In scratch runs of code 31 on the extracted core with the bond-wire feed and
+the decoupling, the fix moved tt from 10.29 to 10.57 dBm and 35.3 to 38.5 %,
+ss_hot from 5.97 to 6.48 dBm and 25.1 to 28.5 %, ss_cold from 7.22 to
+7.67 dBm and 30.5 to 34.2 %, and ff_cold from 12.51 to 12.73 dBm and 41.5 to
+44.6 %.
+
+It also moved the phase over the codes, because the segments' clock offsets
+had been set against the lumped gate resistance. On the drawn and decoupled
+core, ``signoff sim`` of the codes testbench gave a phase spread of 12.95
+degrees at ss_cold and 13.86 degrees at ff_cold, over the 12 degree row that
+was met before, and a scratch run of the same core with the old merge gave
+9.21 and 10.77 degrees. The lowest codes lag: at ff_cold code 4 sits at
+-11.2 degrees from code 31 while codes 12 to 28 lie within +-3 degrees.
+
+The lv devices keep the multi-finger form. The kit scales the outer fringe
+capacitance of a multi-finger device by 1/``ng`` (``cfrw``), so a 36-finger
+switch shows 16.7 fF less gate capacitance than 36 single fingers at every
+bias. Written as single fingers, as Magic extracts them, the whole core read
+10.14 dBm and 13.40 mW of driver power at tt (scratch, code 31), against
+10.58 dBm and 11.41 mW in the multi-finger form. The multi-finger form is the
+kit's model of a drawn multi-finger device and the schematic's, and it is what
+every figure here uses. The driver-power row depends on that choice.
+
+Segment 1's clock offset after the gate-resistance fix
+------------------------------------------------------
+
+Segment 1's NAND2 and first inverter set its clock offset and its
+switch-gate duty cycle. Each trial below redrew and extracted the drivers
+with new widths for segment 1 alone and ran the codes testbench's full
+sweep on the decoupled core (scratch runs outside the project). Widths are
+in um, phase spread in degrees and the duty cycle is segment 1's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - NAND2, first inverter p and n
+     - Phase spread ss_hot, ss_cold, ff_cold
+     - Segment 1 duty cycle, ss_hot and ss_cold
+     - What failed
+   * - as drawn
+     - 0.8, 1.2, 0.53
+     - 11.65, 12.95, 13.86
+     - 48.0 % (worst segment) and 52.2 %
+     - phase spread at ss_cold and ff_cold
+   * - A
+     - 1.0, 1.5, 0.66
+     - not run, 14.72, 13.72
+     -
+     - the phase spread grew at ss_cold
+   * - B
+     - 1.2, 1.8, 0.8
+     - 12.94, 9.86, 9.16
+     - 46.7 % and 47.6 %
+     - segment 1 led the others by 4 degrees at ss_hot, and its duty cycle
+       fell under 47 %
+   * - D
+     - 1.04, 1.56, 0.61
+     - 10.69, 11.52, 11.73
+     - 48.9 % and 50.0 %
+     - met every row, but a NAND2 over 0.8 um takes two fingers, and the
+       enable pmos beside it was then split into two fingers of 0.08 um,
+       under the kit's least width. With the enable pmos at 0.3 um the pair's
+       contacts no longer match and LVS fails.
+   * - E
+     - 1.04, 1.56, 0.69
+     - 10.24, 10.75, not run
+     - 45.7 % and 46.7 %
+     - duty cycle
+   * - H, I
+     - 0.8, 1.8 and 2.1, 0.66 and 0.72
+     - 10.85 and 10.39, 11.73 and 11.03
+     - 54.2 to 56.6 %
+     - duty cycle over 53 %
+   * - K, L
+     - 0.8, 1.35 and 1.5, 0.75 and 0.8
+     - 10.60 and 10.87, 10.70 and 10.13
+     - 43.0 to 44.8 %
+     - duty cycle under 47 %
+
+With the NAND2 held at 0.8 um the duty cycle at ss_hot follows
+about 57.6 + 14.2 w_p - 44.4 w_n percent and the phase of code 8 from code 31
+about -23.0 - 5.6 w_p + 40.6 w_n degrees (a fit to H, I, K and L), so the
+first inverter's pull-down moves the falling edge, and with it both the pulse
+width and its centre, three times as strongly as its pull-up.
