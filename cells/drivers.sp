@@ -7,7 +7,7 @@
 * neither stage can be narrowed further. The second inverter is tapered per
 * segment instead, and the NAND2's enable pmos, which only holds a disabled
 * cell, is drawn at the least width.
-.subckt drvcell ck en dr vdd vss nand=0.8 enable_p=0.15 first_p=1.2 first_n=0.53 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=1 second_ng=3
+.subckt drvcell ck en dr vdd vss nand=0.8 enable_p=0.15 first_p=1.66 first_n=0.72 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=2 second_ng=3
 * ng gives each stage's fingers as drawn, which set its junction areas
 * nand2, ck on the device next to the output
 xpa nd ck vdd vdd sg13_lv_pmos w={nand*1u} l=0.13u ng={nand_ng}
@@ -31,15 +31,15 @@ xclktree clk hold ck vdd vss clktree
 * vdd decoupling, drawn along the strips' outer edges with the damper beyond the upper strip
 xsupplydec vdd vss supplydec
 
-* segment 1, 10 fingers: nand 0.08 um and first inverter 0.12 and 0.053 um a finger, second inverter 0.21 and 0.105 um a finger
-xdrv0 ck en0 dr0 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.2 first_n=0.53 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=1 second_ng=3
-xdrv1 ck en1 dr1 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.2 first_n=0.53 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=1 second_ng=3
-xdrv2 ck en2 dr2 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.2 first_n=0.53 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=1 second_ng=3
-xdrv3 ck en3 dr3 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.2 first_n=0.53 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=1 second_ng=3
-xdrv4 ck en4 dr4 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.2 first_n=0.53 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=1 second_ng=3
-xdrv5 ck en5 dr5 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.2 first_n=0.53 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=1 second_ng=3
-xdrv6 ck en6 dr6 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.2 first_n=0.53 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=1 second_ng=3
-xdrv7 ck en7 dr7 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.2 first_n=0.53 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=1 second_ng=3
+* segment 1, 10 fingers: nand 0.08 um a finger, first inverter widened to 0.166 and 0.072 um a finger to lead the other segments, second inverter 0.21 and 0.105 um a finger
+xdrv0 ck en0 dr0 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.66 first_n=0.72 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=2 second_ng=3
+xdrv1 ck en1 dr1 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.66 first_n=0.72 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=2 second_ng=3
+xdrv2 ck en2 dr2 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.66 first_n=0.72 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=2 second_ng=3
+xdrv3 ck en3 dr3 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.66 first_n=0.72 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=2 second_ng=3
+xdrv4 ck en4 dr4 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.66 first_n=0.72 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=2 second_ng=3
+xdrv5 ck en5 dr5 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.66 first_n=0.72 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=2 second_ng=3
+xdrv6 ck en6 dr6 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.66 first_n=0.72 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=2 second_ng=3
+xdrv7 ck en7 dr7 vdd vss drvcell nand=0.8 enable_p=0.15 first_p=1.66 first_n=0.72 second_p=2.1 second_n=1.05 nand_ng=1 first_ng=2 second_ng=3
 * segment 2, 15 fingers: narrowed by 1.42, second inverter at 0.75 of segment 1's taper
 xdrv8 ck en8 dr8 vdd vss drvcell nand=0.6 enable_p=0.15 first_p=1.27 first_n=0.57 second_p=2.36 second_n=1.18 nand_ng=1 first_ng=1 second_ng=2
 xdrv9 ck en9 dr9 vdd vss drvcell nand=0.6 enable_p=0.15 first_p=1.27 first_n=0.57 second_p=2.36 second_n=1.18 nand_ng=1 first_ng=1 second_ng=2

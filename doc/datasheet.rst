@@ -126,6 +126,11 @@ Operating conditions
      -
      - 5 ohm and 1 nH
      -
+   * - vdd source impedance
+     -
+     -
+     - 0.2 ohm and 1 nH
+     -
    * - Temperature
      - -40
      - 27
@@ -171,6 +176,54 @@ Usage rules
 - Feed ``vcas`` through no more than 5 ohm and 1 nH. The cascodes exchange
   tens of mA with ``vcas`` every RF cycle, and about 100 pF of on-chip
   decoupling carries it.
+- Feed ``vdd`` through no more than one bond wire (1 nH and 0.2 ohm). The
+  on-chip decoupling carries each cycle's charge and damps the bond wire's
+  ring. Every testbench takes ``vss`` as ideal, so give ``vss`` at least as
+  low an impedance as ``vdd``.
+
+Supplies and decoupling
+-----------------------
+
+The drivers and the array each hold one decoupling cell
+(``cells/supplydec.sp``), on ``vdd`` in the drivers and on ``vdrv`` in the
+array, which the core ties to ``vdd``. Each cell has a low-loss part that
+carries the charge of every RF cycle and a damper that takes the energy of
+the bond wire's ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, one cell
+     - Devices
+     - Capacitance
+     - Where it is drawn
+   * - Low-loss
+     - 390 lv nmos fingers of 10 um by 1 um (3900 um2 of gate)
+     - 50 pF
+     - drivers: along the outer edge of each strip; array: both ends of the
+       cell rows
+   * - Damper
+     - 1170 such fingers behind 8 rppd in parallel (6.2 ohm)
+     - 150 pF
+     - drivers: beyond the upper strip; array: beside the vcas decoupling
+
+The joined core therefore holds 100 pF of low-loss capacitance and 300 pF
+behind 3.1 ohm, in 31200 um2 of gate oxide. With one bond wire the supply
+impedance seen by the core peaks at 3.3 ohm near 417 MHz at tt (3.5 ohm at
+ss_hot, 3.2 ohm at ff_cold) and is 0.68 ohm at 2.4 GHz, from an AC run of the
+two cells' schematic with the bond wire (a scratch run). The gate oxide leaks
+15 uA at tt and 54 uA at ff_cold.
+
+``vdrv`` is strapped on Metal5 and both top metals along each row and fed at
+both ends of the rows, 0.58 ohm end to end. The drivers' rails are fed from
+top-metal lanes at both ends and every 4 to 15 um along each strip, at most
+1.0 ohm from the pins to any driver. ``vcas`` is strapped the same way and
+fed at both ends, 0.37 ohm end to end. ``vss`` returns on a TopMetal2 band
+over the drain bus as well as on the rails (about 0.12 ohm from the switch
+sources to the pin). These resistances are estimates from the kit's sheet
+resistances or, for vss, from a resistance extraction. The testbenches
+simulate the capacitance-only extraction, in which every supply net is
+lossless.
 
 Test mode
 ~~~~~~~~~

@@ -203,10 +203,15 @@ schematic or the extracted array.
      - A decoupling capacitor lossy enough to damp the bond wire droops vdd
        during a switch-gate rise and moves the duty cycle.
      - serious
-     - Not built yet. The supplies are still fed from ideal sources at the
-       pins and carry no on-chip decoupling (``signoff/pending``, row
-       ``supply-decoupling``).
-     - none yet
+     - The decoupling is split. Each leaf holds 50 pF of short lv fingers
+       that carry each cycle's charge and a damper of 150 pF behind 6.2 ohm
+       of rppd, so the core has 100 pF and 300 pF behind 3.1 ohm. The codes
+       testbench prints the ring on the vdd pin after the clock starts and
+       the step testbench after each code step.
+     - ``codes.duty_pct``, ``codes.vdd_start_mv`` and
+       ``codes.vdd_ripple_mv`` at every corner and ``step.vdd_step_mv`` at
+       tt with vdd through 1 nH and 0.2 ohm, CI run of commit CIHASH;
+       ``make ring`` (step at ss_cold)
    * - 26
      - The efficiency floor was computed on cells that no longer exist.
      - moderate
@@ -237,15 +242,22 @@ schematic or the extracted array.
      - Joined as drawn, the drivers' vertical metal3 rail joins short vdd and
        vss to the array's vcas route.
      - serious
-     - Not built yet. The leaves are checked and extracted apart
-       (``signoff/pending``, row ``core-layout``).
+     - The drivers' rails now join on top-metal lanes beyond the array's
+       ends, and the metal3 joins over the vcas route are gone. The leaves
+       are still checked and extracted apart (``signoff/pending``, row
+       ``core-layout``).
      - none yet
    * - 31
      - vdd and ``vdrv`` have no on-chip decoupling and are fed from one end,
        and the testbenches feed vdd ideally.
      - serious
-     - Not built yet (``signoff/pending``, row ``supply-decoupling``).
-     - none yet
+     - Every testbench of the core and the drivers feeds vdd (``vdrv`` in the
+       array's own) through 1 nH and 0.2 ohm. The decoupling of row 25 is
+       drawn in both leaves, and ``vdrv`` and the drivers' rails are fed from
+       both ends (0.58 ohm end to end, and at most 1.0 ohm from the pins to
+       any driver). ``power.driver_mw`` waits for the joined core.
+     - every codes row at every corner and ``drive.driver_mw``, CI run of
+       commit CIHASH
    * - 32
      - The links between the leaves are in no extraction.
      - serious
@@ -255,15 +267,27 @@ schematic or the extracted array.
      - The drain bus and the vss return are lossless in the
        capacitance-only extraction.
      - moderate
-     - Not built yet (``signoff/pending``, row ``supply-decoupling``).
-     - none yet
+     - ``make rc-check`` runs code 31 with and without the wire resistance
+       of the drain, vss and vcas. vss now also returns on a TopMetal2 band
+       over the drain bus. The loss fell from 0.76 to 0.47 dB at tt over
+       three attempts and misses the 0.1 dB aim (``signoff/pending``, row
+       ``wire-resistance``).
+     - ``make rc-check CORNER=tt`` and ``CORNER=ff_cold`` on commit CIHASH,
+       recorded in the failure records
    * - 34
      - The far cascode gates bounce more than the vcas ripple row reads at
        the pin, and the merged cascodes' gate resistance is not checked
        against the drawn gates.
      - moderate
-     - Not built yet (``signoff/pending``, row ``supply-decoupling``).
-     - none yet
+     - vcas is strapped on Metal5 and both top metals and fed from both ends
+       (8.5 to 0.37 ohm end to end). The merge wrote each cascode as one
+       device with 37 ohm of gate resistance against 1.5 ohm for its drawn
+       fingers, and now writes single fingers. ``make rc-check`` reads the
+       ripple at the cascode gate farthest from the pin. In the capacitance
+       extraction vcas is one node, so ``codes.vcas_ripple_mv`` reads every
+       gate.
+     - ``codes.vcas_ripple_mv`` at every corner, CI run of commit CIHASH;
+       the far gate in ``make rc-check``
    * - 35
      - The ck line is fed off-centre and reaches the upper strip only
        through the crossing, so the ck skew follows the code.

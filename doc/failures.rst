@@ -1231,8 +1231,84 @@ in um, phase spread in degrees and the duty cycle is segment 1's.
      - 43.0 to 44.8 %
      - duty cycle under 47 %
 
-With the NAND2 held at 0.8 um the duty cycle at ss_hot follows
-about 57.6 + 14.2 w_p - 44.4 w_n percent and the phase of code 8 from code 31
+   * - M
+     - 0.8, 1.62, 0.7
+     - 10.91, 11.82, 12.78
+     - 50.2 % and 51.3 %
+     - phase spread at ff_cold
+   * - N
+     - 0.8, 1.66, 0.72
+     - 10.71, 11.54, 12.53
+     - 50.0 % and 51.2 %
+     - phase spread at ff_cold, the closest trial with a legal layout
+   * - O
+     - 0.8, 1.77, 0.75
+     - 11.59, 13.01, 13.43
+     - 50.1 % and 51.1 %
+     - phase spread at all three corners
+
+With the NAND2 held at 0.8 um the duty cycle at ss_hot follows about
+57.6 + 14.2 w_p - 44.4 w_n percent and the phase of code 8 from code 31
 about -23.0 - 5.6 w_p + 40.6 w_n degrees (a fit to H, I, K and L), so the
 first inverter's pull-down moves the falling edge, and with it both the pulse
-width and its centre, three times as strongly as its pull-up.
+width and its centre, three times as strongly as its pull-up. Trial O shows
+that the fit does not hold beyond N. The design takes N, which meets the row
+at tt (6.16 degrees), ss_hot and ss_cold and misses it at ff_cold. There code 4
+lags code 16 by about 12.5 degrees, while codes 8 to 31 lie within 5 degrees,
+so the lowest codes' phase, which the off cells' admittance sets, and not
+segment 1's offset alone, limits the row. Only D, with a wider NAND2, met the
+row everywhere, and it needs the NAND2 and its enable pmos redrawn as a
+two-finger pair. The row stays in ``signoff/pending``.
+
+Wire resistance of the drain, vss and vcas
+------------------------------------------
+
+The capacitance-only extraction leaves the array's wide nets lossless.
+``make rc-check`` extracts the array with wire resistance, keeps the
+resistors of the drain, vss and vcas nets and shorts the rest
+(``scripts/keep_resistance.py``), then runs code 31 of the codes testbench on
+the core twice, with the array unmerged with and without those resistors
+(``scripts/rc_check.py``). It also reads the ripple at the cascode gate with
+the highest resistance to the vcas pin. The aim is under 0.1 dB of peak
+power. The table gives the loss at tt. The first two rows come from scratch
+runs of the same decks with the decoupling added in schematic form, one net
+at a time as well as all three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - drain, vss, vcas alone
+     - All three
+     - vcas ripple at the pin, at the far gate
+   * - as before, vcas decoupled at the left end, vss out at the right end
+     - -0.07, -0.27, -0.35 dB
+     - -0.76 dB (37.1 to 30.6 %)
+     - 313 mV, 498 mV
+   * - attempt 1: vdrv and vcas strapped on Metal5 and both top metals and
+       fed from both ends (vcas 8.5 to 0.37 ohm end to end)
+     - -0.07, -0.23, -0.20 dB
+     - -0.56 dB (37.0 to 32.1 %)
+     - 148 mV, 374 mV
+   * - attempt 2: a TopMetal2 vss band over the drain bus with three fingers
+       to both rails (vss 0.22 to 0.14 ohm, power-weighted from the
+       extraction)
+     - not run
+     - not run
+     -
+   * - attempt 3: two fingers, TopMetal2 plates before the pin's strap
+       (0.12 ohm), commit 4b34140, ``make rc-check CORNER=tt``
+     - not run
+     - -0.47 dB (37.0 to 32.7 %)
+     - 150 mV, 378 mV
+
+What is left is not in the rails. In the extraction every cascode finger's
+gate lies 19 to 24 ohm from the vcas pin, and about 19 ohm of it is common to
+all fingers and local to each one (its gate contact and poly). The kit's hv
+model already carries a gate-resistance offset of 35 ohm for each finger, so
+the resistance run counts the contacts twice and overstates what vcas costs.
+Of the vss return's 0.12 ohm, 33 mohm lies inside the cells, which no strap
+reaches. The drain bus on TopMetal1 costs 0.07 dB by itself. The band adds
+33 fF from the drain to vss, worth about 0.006 dB of detuning in a side run.
+The 0.1 dB aim is not met, and the row ``wire-resistance`` in
+``signoff/pending`` holds the figures of the final run.

@@ -4,7 +4,7 @@ source scripts/layout_common.tcl
 
 # Set each segment's driver widths in um, as in cells/drivers.sp
 set segments {
-    1 {nand 0.8 enable_p 0.15 first_p 1.2 first_n 0.53 second_p 2.1 second_n 1.05 count 8}
+    1 {nand 0.8 enable_p 0.15 first_p 1.66 first_n 0.72 second_p 2.1 second_n 1.05 count 8}
     2 {nand 0.6 enable_p 0.15 first_p 1.27 first_n 0.57 second_p 2.36 second_n 1.18 count 8}
     3 {nand 0.55 enable_p 0.15 first_p 1.37 first_n 0.61 second_p 3 second_n 1.5 count 8}
     4 {nand 0.67 enable_p 0.15 first_p 2.08 first_n 1.02 second_p 5.28 second_n 2.64 count 7}

@@ -110,16 +110,19 @@ capacitance kept, and the core's testbenches simulate them.
 | Leaf | Schematic | Layout | Contents |
 |---|---|---|---|
 | clkrx | `cells/clkrx.sp` | `scripts/clkrx_layout.tcl`, 42 by 16 um | cap_cmim coupling, self-biased lv inverter with rppd feedback, second inverter |
-| drivers | `cells/drivers.sp`, `cells/clktree.sp` | `scripts/drivers_layout.tcl`, two strips of 11 um along the array | clktree (hold gate, ck = clk or hold, and the ck driver), then per cell a NAND2 and two inverters scaled with the cell; the NAND2 and first inverter, narrowed together, set the segment's clock offset, and the second inverter is tapered per segment |
-| array | `cells/array.sp`, `cells/vcasdec.sp`, `cells/shunt.sp`, `cells/testgate.sp` | `scripts/array_layout.tcl`, 640 by 119 um | 31 cells of 10, 15, 19 and 36 unit fingers (segments 1 to 4): final inverter on `vdrv`, 1.2 um lv switch finger, 3 um hv cascode finger, 130 ohm rppd ballast finger; the 0.46 pF shunt, the test gates and the vcas decoupling (15 pF of cap_cmim and an hv MOS capacitor) |
+| drivers | `cells/drivers.sp`, `cells/clktree.sp`, `cells/supplydec.sp` | `scripts/drivers_layout.tcl`, two strips of 11 um along the array, with the vdd decoupling beyond them (361 by 171 um in all) | clktree (hold gate, ck = clk or hold, and the ck driver), then per cell a NAND2 and two inverters scaled with the cell; the NAND2 and first inverter, narrowed together, set the segment's clock offset, and the second inverter is tapered per segment; one supply decoupling cell on `vdd` |
+| array | `cells/array.sp`, `cells/vcasdec.sp`, `cells/shunt.sp`, `cells/testgate.sp`, `cells/supplydec.sp` | `scripts/array_layout.tcl`, 933 by 119 um | 31 cells of 10, 15, 19 and 36 unit fingers (segments 1 to 4): final inverter on `vdrv`, 1.2 um lv switch finger, 3 um hv cascode finger, 130 ohm rppd ballast finger; the 0.46 pF shunt, the test gates, the vcas decoupling (15 pF of cap_cmim and an hv MOS capacitor) and one supply decoupling cell on `vdrv` |
 | ctrl | `rtl/ctrl.sv` | stock OpenROAD flow | binary-to-thermometer decoder and test-mode sequencer, synthesised onto the kit's standard cells |
 | model | `rtl/bowdac_model.sv` | | real-number model of the whole branch, the Norton equation of the enabled and disabled cells |
 
 The array's 31 cells sit in two rows on either side of a 10 um TopMetal1
 drain bus, with the cells of the four segments interleaved so that each
-segment's centroid lies at the middle of the bus. The vcas decoupling is
-placed at the bus's left end, and the shunt and the test gates at its right
-end. Each driver is drawn beside the cell it feeds, in a strip below and a
+segment's centroid lies at the middle of the bus. The vcas decoupling and
+the damper of the `vdrv` decoupling are placed at the bus's left end, the
+low-loss part of the `vdrv` decoupling at both ends of the rows, and the shunt
+and the test gates at the right end. `vdrv` and `vcas` are strapped on the
+upper metals and fed from both ends of the rows, and vss also returns on a
+TopMetal2 band over the drain bus. Each driver is drawn beside the cell it feeds, in a strip below and a
 strip above the array. The array's vss rails fill every metal across its
 width, so ck crosses between the strips at the array's left end. The clock
 tree sits under the lower strip's left end and feeds both strips as equal
@@ -153,6 +156,12 @@ at 2.4 GHz (an AC run of the extracted array leaf, recorded in
 `doc/failures.rst`). The bias line that feeds it must have a source impedance
 no higher than 5 ohm in series with 1 nH, and every testbench feeds `vcas`
 through exactly that.
+
+Every testbench feeds `vdd` through one bond wire, 1 nH and 0.2 ohm
+(`supply_feed` in `benches/sources.inc`), and takes `vss` as ideal. The
+drivers and the array each hold one decoupling cell (`cells/supplydec.sp`):
+50 pF of short lv fingers that carry each cycle's charge, and a damper of
+150 pF behind 6.2 ohm of rppd that damps the bond wire's ring.
 
 The drain supply `vpa` (0.72 to 0.88 V) reaches the drain through the
 off-chip dc-feed inductor L_D and is not a port of the core. The off-chip
@@ -195,6 +204,8 @@ stands in `signoff/pending`.
 | `make losses CORNER=tt` | prints where the drain supply's power goes at code 31, on the schematic, and the floor of the width-scaled losses, outside CI |
 | `make skew` | extracts the drivers with wire resistance and prints the Elmore delay of ck to every driver, outside CI |
 | `make crossed` | runs each block's shortest testbench at the crossed corners, outside CI |
+| `make rc-check CORNER=tt` | extracts the array with wire resistance, keeps it on the drain, vss and vcas, and runs code 31 with and without it, outside CI |
+| `make ring` | runs the code-step testbench at ss_cold for the datasheet's vdd ring plot, outside CI |
 
 `make test` is the test command of CI (`.ci/run`), which prints its wall time
 and its CPU time (user and system of every process) at the end. One code run
