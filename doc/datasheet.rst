@@ -6,7 +6,7 @@ Bowdac is a 5-bit digitally controlled class-E power-amplifier branch for a
 with the phase of the signal already on it, and a 5-bit amplitude code at up
 to 600 MS/s. A bank of 31 switch cells then drives an off-chip load network
 into 50 ohm, and the fundamental at the output follows the code on a straight
-line without trim or predistortion. Peak output is about 10.3 dBm at the
+line without trim or predistortion. Peak output is about 10.6 dBm at the
 typical corner.
 
 Design
@@ -35,7 +35,7 @@ which keeps the output phase within a few degrees over the codes.
 
 The clock is received from 50 ohm by a self-biased inverter, gated by
 ``hold`` and fanned out to a NAND2 and a two-inverter taper per cell. The
-switch gate is high for 47.4 to 49.0 % of the period at every corner.
+switch gate is high for 48.1 to 52.4 % of the period at every corner.
 
 The core is drawn as three leaves in Magic from the kit's device generators,
 each checked for DRC and LVS and extracted on its own: the receiver, the
@@ -225,6 +225,16 @@ resistances or, for vss, from a resistance extraction. The testbenches
 simulate the capacitance-only extraction, in which every supply net is
 lossless.
 
+``make rc-check`` extracts the array with wire resistance and runs code 31
+with and without the resistance of the drain, vss and vcas. On commit 454b035
+it lowers the output by 0.47 dB at tt (10.20 to 9.73 dBm, 36.9 to 32.7 %) and
+by 0.44 dB at ff_cold (12.58 to 12.14 dBm). In that run vcas ripples by
+149 mV at the pin and 377 mV at the cascode gate farthest from it at tt (211
+and 544 mV at ff_cold), against the 100 mV of the vcas ripple row. The kit's
+hv model already holds a gate-resistance offset for every finger, and the
+extraction adds each finger's contact again, so these vcas figures read high.
+The loss is over the 0.1 dB aimed at and is listed in ``signoff/pending``.
+
 Test mode
 ~~~~~~~~~
 
@@ -242,8 +252,9 @@ to none at once.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit 7c8e766 (``signoff run``
-on each configuration in ``.ci/run``), unless it names ``make ramp``. Min
+Every figure below comes from the CI run of commit 454b035 (``signoff run``
+on each configuration in ``.ci/run``), unless it names ``make ramp`` or
+``make ring``, which ran on the same commit. Min
 and max are taken over the four corners of the table below, and typ is the
 tt corner. The source column says what was simulated. "Extracted" means the
 whole core with its three drawn leaves extracted, "extracted leaf" one leaf
@@ -285,64 +296,64 @@ as its synthesised netlist of standard cells, which is not extracted.
      - Source
    * - Output power
      - code 31, 50 ohm
-     - 6.00
-     - 10.28
-     - 12.49
+     - 6.56
+     - 10.58
+     - 12.72
      - dBm
      - at least 9.5
      - extracted
    * - Drain efficiency
      - code 31
-     - 25.2
-     - 35.3
-     - 41.5
+     - 28.5
+     - 38.2
+     - 44.3
      - %
      - at least 30
      - extracted
    * - Drain efficiency
      - code 16
-     - 11.4
-     - 18.2
-     - 25.2
+     - 12.6
+     - 20.3
+     - 27.7
      - %
      - at least 20 (stretch)
      - extracted
    * - Amplitude deviation from the line through zero and full scale
      - codes 0, 4, 8 to 28, 31
-     - 3.00
-     - 3.00
-     - 8.23
+     - 2.52
+     - 2.52
+     - 9.36
      - % of full scale
      - at most 4
      - extracted
    * - Amplitude deviation, every code
      - tt, ``make ramp``
      -
-     - 3.00
+     - 2.52
      -
      - % of full scale
      -
      - extracted
    * - Output phase spread
      - codes 4 to 31
-     - 5.8
-     - 5.8
-     - 11.1
+     - 6.2
+     - 6.2
+     - 12.5
      - degrees
      - at most 12
      - extracted
    * - Smallest code step over its ideal size
      - codes 0, 4, 8 to 28, 31
-     - 0.63
-     - 0.85
-     - 0.85
+     - 0.61
+     - 0.82
+     - 0.82
      -
      - at least 0.5
      - extracted
    * - Smallest code step over its ideal size, every code
      - tt, ``make ramp``
      -
-     - 0.78
+     - 0.75
      -
      -
      -
@@ -350,7 +361,7 @@ as its synthesised netlist of standard cells, which is not extracted.
    * - Driver and clock power
      - code 31
      -
-     - 11.41
+     - 11.59
      -
      - mW
      - at most 12
@@ -358,98 +369,122 @@ as its synthesised netlist of standard cells, which is not extracted.
    * - Driver power, drivers and clock tree alone
      - code 31, ``drive``
      -
-     - 5.24
+     - 5.38
      -
      - mW
      - at most 12
      - extracted leaf
    * - Switch-gate duty cycle
      - code 31
-     - 47.4
-     - 49.0
-     - 49.0
+     - 48.1
+     - 49.4
+     - 52.4
      - %
      - 47 to 53
      - extracted
    * - Settling after a code step
      - through ``ctrl``
      -
-     - 4
+     - 3
      -
      - RF cycles
      - at most 8
      - extracted
    * - Test-mode segment conductance against its design ratio
      - worst of 12 mismatch samples
-     - 0.42
-     - 0.64
-     - 0.96
+     - 0.35
+     - 0.53
+     - 0.86
      - %
      - at most 5
      - extracted
    * - Segment conductance of the array alone
      - worst of 12 mismatch samples
-     - 0.44
-     - 0.60
-     - 0.93
+     - 0.38
+     - 0.57
+     - 0.87
      - %
      - at most 5
      - extracted leaf
    * - Receiver phase margin
      - in the core
-     - 65.0
-     - 68.0
+     - 61.9
+     - 67.9
      - 81.2
      - degrees
      - at least 45
      - extracted
    * - Receiver start-up
      - in the core, supply ramp to full swing
-     - 88.8
-     - 88.8
-     - 94.6
+     - 89.2
+     - 89.2
+     - 95.8
      - ns
      - at most 1000
      - extracted
    * - Receiver phase margin
      - receiver alone, clock-tree input as load
-     - 68.1
-     - 70.6
+     - 69.3
+     - 70.8
      - 83.1
      - degrees
      - at least 45
      - extracted leaf
    * - Receiver start-up
      - receiver alone, supply ramp to full swing
-     - 89.2
-     - 89.2
-     - 95.8
+     - 88.8
+     - 89.6
+     - 96.3
      - ns
      - at most 1000
      - extracted leaf
    * - Drain peak
      - every code
-     - 1.19
-     - 1.73
-     - 2.19
+     - 1.26
+     - 1.78
+     - 2.24
      - V
      - at most 3.3
      - extracted
    * - lv switch drain peak
      - every code
      - 0.93
-     - 1.03
-     - 1.14
+     - 1.00
+     - 1.09
      - V
      - at most 1.32
      - extracted
    * - vcas ripple
      - peak to peak
-     - 29
-     - 36
-     - 43
+     - 30
+     - 37
+     - 44
      - mV
      - at most 100
+     - extracted
+   * - vdd ripple at the pin
+     - peak to peak, worst code
+     - 5.5
+     - 8.6
+     - 12.7
+     - mV
+     -
+     - extracted
+   * - vdd ring after the clock starts
+     - code 31, peak to peak over the first 8 cycles
+     - 18.0
+     - 24.0
+     - 30.2
+     - mV
+     -
+     - extracted
+   * - vdd ring after a code step
+     - peak to peak over 8 cycles, tt in CI, ss_cold by ``make ring``
+     - 15.5
+     - 22.5
+     -
+     - mV
+     -
      - extracted
    * - Drain supply current
      - code 0, rfclk absent
@@ -461,48 +496,55 @@ as its synthesised netlist of standard cells, which is not extracted.
      - extracted
    * - ACPR
      - 16 MHz OFDM-like, 8.1 dB PAPR
-     - -36.7
-     - -36.7
-     - -33.6
+     - -36.8
+     - -36.8
+     - -32.8
      - dBc
      - at most -25
      - model
    * - Model against transistors
      - fundamental amplitude, every simulated code
-     - 0.41
-     - 0.41
-     - 0.72
+     - 0.28
+     - 0.47
+     - 0.80
      - % of full scale
      - at most 3
      - model and extracted
    * - Model against transistors, every code
      - tt, ``make ramp``
      -
-     - 0.41
+     - 0.50
      -
      - % of full scale
      -
      - model and extracted
 
 Note that the output power and drain efficiency at code 31 miss their limits
-at ss_hot (6.00 dBm, 25.2 %) and the output power at ss_cold (7.25 dBm), and
-the amplitude deviation misses at ss_hot (5.86 %), ss_cold (4.38 %) and
-ff_cold (8.23 %). The switch's strength moves with process and temperature,
-and one fixed set of segment widths cannot keep the curve straight at both
-ends of the range. A fast, hot die at vdd 1.32 V and vpa 0.88 V keeps the lv
-switch drain at 1.11 V and the drain at 1.97 V.
+at ss_hot (6.56 dBm, 28.5 %) and the output power at ss_cold (7.93 dBm), the
+amplitude deviation misses at ss_hot (5.58 %), ss_cold (4.28 %) and ff_cold
+(9.36 %), and the phase spread at ff_cold (12.5 degrees). The switch's
+strength moves with process and temperature, and one fixed set of segment
+widths cannot keep the curve straight at both ends of the range. A fast, hot
+die at vdd 1.32 V and vpa 0.88 V keeps the lv switch drain at 1.07 V and the
+drain at 2.02 V. The figures use the kit's multi-finger model for the lv
+devices. Written as single fingers, as Magic extracts them, the core reads
+about 0.4 dB less output and 2 mW more driver power at tt (see the failure
+records).
 
 Driver and clock power by block
 -------------------------------
 
 The table gives the power that each block draws from ``vdd`` at code 31 at
-tt, on the extracted core. It comes from ``make power`` on commit 7c8e766, which
+tt, on the extracted core. It comes from ``make power`` on commit 454b035, which
 runs the codes testbench's deck with the three leaves on supplies of their
 own, at codes 0, 8, 16, 24 and 31 (table in ``doc/power_tt.csv``). The clock
 tree's figure is the drivers' supply at code 0, where every NAND holds its
 output and only the ck line switches. Each segment's figure is the rise from
-the code below it. The total equals the codes testbench's ``driver_mw`` in
-the CI run of the same commit.
+the code below it. Each leaf has an ideal supply of its own here, and the total,
+11.62 mW, is within 0.3 % of the codes testbench's ``driver_mw`` (11.59 mW),
+which feeds vdd through the bond wire. The clock tree's row rose from 0.80 to
+0.88 mW with the decoupling, whose straps add 19 fF to the ck line and whose
+gate oxide leaks about 9 uW in the drivers.
 
 The crowbar rows give the part of each segment's final-inverter power that
 flows straight from ``vdrv`` to ``vss`` while both devices of the final
@@ -513,9 +555,9 @@ final inverter's pmos and nmos source. The nmos current is counted while the
 switch gate rises and the pmos current while it falls. Note that the source
 terminals also carry part of each device's own gate charge, so the figure
 reads low. A scratch reading of the transistors' channel current (code 31 at
-a 1 ps step, outside the project) gave 71 uW in all on this design against
-41 uW from the source terminals, and 73 uW before the drive chain was
-retuned. Either way the crowbar current is under 1.5 % of the final
+a 1 ps step, outside the project) gave 71 uW in all on the drive chain of
+commit 7c8e766 against 41 uW from the source terminals, and 73 uW before the
+drive chain was retuned. Either way the crowbar current is under 1.5 % of the final
 inverters' power, and the slower input edge of the tapered second inverters
 did not raise it.
 
@@ -530,13 +572,13 @@ did not raise it.
      - 0.25
      -
    * - Clock tree and ck line
-     - 0.80
+     - 0.88
      -
    * - Segment 1 drivers
-     - 0.97
+     - 1.03
      -
    * - Segment 2 drivers
-     - 1.09
+     - 1.10
      -
    * - Segment 3 drivers
      - 1.25
@@ -546,34 +588,35 @@ did not raise it.
      -
    * - Segment 1 final inverters
      - 0.73
-     - 0.007
+     - 0.008
    * - Segment 2 final inverters
-     - 1.06
-     - 0.007
+     - 1.07
+     - 0.006
    * - Segment 3 final inverters
-     - 1.34
+     - 1.36
      - 0.009
    * - Segment 4 final inverters
-     - 2.19
-     - 0.018
+     - 2.20
+     - 0.016
    * - Total, at most 12
-     - 11.41
-     - 0.041
+     - 11.62
+     - 0.040
 
 The drive chain's own stages (the NAND2 and two inverters of every cell) take
-5.04 mW, against the 4.2 mW that the re-taper aimed at, and the total misses
+5.12 mW (5.04 mW before segment 1's first inverter was widened), against the 4.2 mW that the re-taper aimed at, and the total misses
 its 10.5 mW target. About 2.5 mW of the drive chain goes into the ``dr``
 nets, whose drawn wire (385 fF) and final-inverter gates (345 fF) no taper
 can change (``doc/failures.rst``, "Drive chain power"). The drawn drivers
 alone, with ck fed from standard cells and the array's final inverters as
-their load, draw 5.24 mW at tt (``drive`` testbench of
-``signoff/drivers.toml``).
+their load, draw 5.38 mW at tt (``drive`` testbench of
+``signoff/drivers.toml``, vdd through the bond wire, averaged over cycles 12
+to 16).
 
 The clock tree sits under the lower driver strip's left end. Its ck output
 rises on metal5 beside the array's cells to the middle of the crossing
 between the strips, and two equal branches of 29.5 um reach the two strips,
 so the ck delay to a driver depends on its x alone. The line is 726 um long,
-planned at about 145 fF at 0.2 fF/um, and extracts at 92.6 fF. The table
+planned at about 145 fF at 0.2 fF/um, and extracts at 111.5 fF. The table
 gives an Elmore estimate of the delay from the ck driver's output to the
 NAND2 ck inputs, from the drivers of commit 7c8e766 extracted with wire
 resistance (``make skew``, ``scripts/ck_skew.py``). It counts the NAND2
@@ -583,7 +626,11 @@ net's wire capacitance on four of its nodes, so the delay of a single driver
 is coarse, while a scratch check on Magic's own distributed netlist gave the
 same worst skew within 10 %. The earlier feed, at x = 21.5 um on the lower
 strip with the upper strip fed through the crossing, is given for
-comparison, from the same estimate on the layout of commit b9231f0.
+comparison, from the same estimate on the layout of commit b9231f0. The last
+row is ``make skew`` on commit 25a02e0, which drew the vdd decoupling and its
+lanes. Metal5 straps that cross the ck line to the capacitor rows and the
+lanes' fringe add 19 fF. Segment 1's wider first inverter, drawn later, does
+not load ck.
 
 .. list-table::
    :header-rows: 1
@@ -604,6 +651,11 @@ comparison, from the same estimate on the layout of commit b9231f0.
      - 92.6
      - 5.58 to 7.52
      - 1.94
+   * - The same, with the decoupling's top-metal lanes beside the strips
+     - 145
+     - 111.5
+     - 6.14 to 8.31
+     - 2.17
 
 Real-number model
 -----------------
@@ -645,28 +697,28 @@ device values, and they differ strongly between corners.
      - ACPR (dBc)
      - Largest phase difference (degrees)
    * - tt
-     - 0.41
-     - -36.7
-     - 2.2
+     - 0.47
+     - -36.8
+     - 1.7
    * - ss_hot
-     - 0.72
-     - -33.8
-     - 1.1
+     - 0.28
+     - -32.8
+     - 2.2
    * - ss_cold
-     - 0.46
-     - -33.6
-     - 2.8
+     - 0.49
+     - -33.3
+     - 3.1
    * - ff_cold
-     - 0.63
-     - -35.0
-     - 1.9
+     - 0.80
+     - -34.6
+     - 3.6
 
 Agreement and ACPR are the codes testbench's figures in the CI run above. The
 phase differences were read from the same run's tables (``codes_table.csv``
 in each corner's folder) and are not a figure of the testbench. The full ramp
 at tt (``make ramp``, table in ``doc/ramp_tt.csv``) compares the model,
 fitted to the nine CI codes alone, with all 32 codes of the extracted core,
-and agrees within 0.41 % of full scale (``make ramp`` on commit 7c8e766).
+and agrees within 0.50 % of full scale (``make ramp`` on commit 454b035).
 
 The ACPR run quantises a 16 MHz OFDM-like signal with 8.1 dB PAPR (QPSK on
 50 subcarriers at 312.5 kHz, clipped and filtered, seed 1) to codes at
@@ -737,6 +789,13 @@ with the main and adjacent channels shaded:
 
 .. image:: plots/acpr_spectrum.png
 
+The vdd pin after the clock starts at code 31 (codes testbench) and through
+the code steps (step testbench), at tt and ss_cold, with vdd through one bond
+wire:
+
+.. image:: plots/supply_ring.png
+
 Every plot is drawn by ``scripts/plots.py`` (``make plots``) from the
-folders of the CI run named in the tables above, from the ramp table and from
-the drawn leaves, and each says so in its footer.
+folders of the CI run named in the tables above, from the ramp table, from
+the step run of ``make ring`` and from the drawn leaves, and each says so in
+its footer.

@@ -210,7 +210,7 @@ schematic or the extracted array.
        the step testbench after each code step.
      - ``codes.duty_pct``, ``codes.vdd_start_mv`` and
        ``codes.vdd_ripple_mv`` at every corner and ``step.vdd_step_mv`` at
-       tt with vdd through 1 nH and 0.2 ohm, CI run of commit CIHASH;
+       tt with vdd through 1 nH and 0.2 ohm, CI run of commit 454b035;
        ``make ring`` (step at ss_cold)
    * - 26
      - The efficiency floor was computed on cells that no longer exist.
@@ -257,7 +257,7 @@ schematic or the extracted array.
        both ends (0.58 ohm end to end, and at most 1.0 ohm from the pins to
        any driver). ``power.driver_mw`` waits for the joined core.
      - every codes row at every corner and ``drive.driver_mw``, CI run of
-       commit CIHASH
+       commit 454b035
    * - 32
      - The links between the leaves are in no extraction.
      - serious
@@ -272,7 +272,7 @@ schematic or the extracted array.
        over the drain bus. The loss fell from 0.76 to 0.47 dB at tt over
        three attempts and misses the 0.1 dB aim (``signoff/pending``, row
        ``wire-resistance``).
-     - ``make rc-check CORNER=tt`` and ``CORNER=ff_cold`` on commit CIHASH,
+     - ``make rc-check CORNER=tt`` and ``CORNER=ff_cold`` on commit 454b035,
        recorded in the failure records
    * - 34
      - The far cascode gates bounce more than the vcas ripple row reads at
@@ -286,7 +286,7 @@ schematic or the extracted array.
        ripple at the cascode gate farthest from the pin. In the capacitance
        extraction vcas is one node, so ``codes.vcas_ripple_mv`` reads every
        gate.
-     - ``codes.vcas_ripple_mv`` at every corner, CI run of commit CIHASH;
+     - ``codes.vcas_ripple_mv`` at every corner, CI run of commit 454b035;
        the far gate in ``make rc-check``
    * - 35
      - The ck line is fed off-centre and reaches the upper strip only

@@ -536,7 +536,11 @@ come from ``make losses CORNER=tt`` and ``make losses CORNER=ss_hot``
 (schematic, the drivers as retuned below), which print the floor from the
 table they write (``scripts/loss_floor.py``). At ss_hot 39 % of the supply is
 lost in switching (middle nodes, the transistors' own charge and the drain
-discharge), and no width removes it.
+discharge), and no width removes it. That floor was computed while the
+cascodes carried a lumped gate resistance of 37 ohm a cell (see "Cascode gate
+resistance in the merged array"). With the merge corrected, the extracted
+core reaches 28.5 % at ss_hot (CI run of commit 454b035), above that floor,
+and the floor has not been recomputed on today's cells.
 
 Model with one conductance a segment
 ------------------------------------
@@ -993,7 +997,12 @@ These three changes save about 18 minutes of CPU by those runs. The CI run
 of commit 88d8e9b took 131.9 minutes of CPU time and 1248 s of wall time on 8
 cores, with every other figure as before. With the re-tapered drive chain and the tests
 of the loss floor, the ck skew and the crowbar rows, the CI run of commit
-7c8e766 took 120.4 minutes of CPU time and 1176 s of wall time.
+7c8e766 took 120.4 minutes of CPU time and 1176 s of wall time. With the
+decoupling drawn and the drive testbench run over 16 cycles instead of 8, the
+CI run of commit 454b035 took 138.2 minutes of CPU time, 12 minutes under the
+bound. Its 1649 s of wall time shared the 8 cores with two resistance checks
+and a code-step run outside CI. The drive testbench now takes about 3.6
+minutes of CPU at tt (``signoff sim`` of the drivers alone).
 
 Joining the drivers to the array
 --------------------------------
@@ -1310,5 +1319,9 @@ the resistance run counts the contacts twice and overstates what vcas costs.
 Of the vss return's 0.12 ohm, 33 mohm lies inside the cells, which no strap
 reaches. The drain bus on TopMetal1 costs 0.07 dB by itself. The band adds
 33 fF from the drain to vss, worth about 0.006 dB of detuning in a side run.
-The 0.1 dB aim is not met, and the row ``wire-resistance`` in
-``signoff/pending`` holds the figures of the final run.
+On commit 454b035, the design of the CI run, ``make rc-check CORNER=tt`` gives
+10.20 against 9.73 dBm (-0.47 dB, 36.9 to 32.7 %) with 149 mV of vcas ripple
+at the pin and 377 mV at the far gate, and ``CORNER=ff_cold`` 12.58 against
+12.14 dBm (-0.44 dB, 43.7 to 38.9 %) with 211 and 544 mV. The 0.1 dB aim is
+not met, and the row ``wire-resistance`` in ``signoff/pending`` holds these
+figures.

@@ -160,7 +160,7 @@ def supply_ring(run, step_ss_cold, folder):
     step.legend(fontsize=7)
     step.grid(alpha=0.3)
     finish(figure, start, "Time (ns)", "vdd at the pin (V)",
-           f"{run} and {step_ss_cold.parent} (codes and step testbenches, core extracted, vdd through 1 nH and 0.2 ohm)",
+           f"{run}, ss_cold step by make ring (core extracted, vdd through 1 nH)",
            folder / "supply_ring.png")
 
 

@@ -28,41 +28,42 @@ Every analog block is drawn and extracted, and every testbench of the core
 simulates the three extracted leaves. signoff labels the test-mode and
 code-step rows "on the schematic", because those testbenches also simulate
 `ctrl` as its synthesised netlist of standard cells, which is not extracted.
-The figures below come from the CI run of commit 7c8e766 (`.ci/run` on a clean
-clone). ACPR and the model agreement come from the real-number model
+The figures below come from the CI run of commit 454b035 (`.ci/run` on a clean
+clone), with vdd fed through one bond wire in every testbench. ACPR and the model agreement come from the real-number model
 (`rtl/bowdac_model.sv`), which the codes testbench fits to its own sweep at
 each corner. These rows hold at the typical corner alone:
 
 | Figure | Limit | tt |
 |---|---|---|
-| Driver and clock power, code 31, whole core | at most 12 mW | 11.41 mW |
-| Driver power, drawn drivers alone (`drive`) | at most 12 mW | 5.24 mW |
-| Code-step settling through the decoder | at most 8 RF cycles | 4 cycles |
-| Drain peak through the code steps | at most 3.3 V (own row) | 1.91 V |
+| Driver and clock power, code 31, whole core | at most 12 mW | 11.59 mW |
+| Driver power, drawn drivers alone (`drive`) | at most 12 mW | 5.38 mW |
+| Code-step settling through the decoder | at most 8 RF cycles | 3 cycles |
+| Drain peak through the code steps | at most 3.3 V (own row) | 1.96 V |
 
 The other rows hold at every corner. The test-mode and segment figures are the
 worst of 12 mismatch samples.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Peak output, code 31, dBm | at least 9.5 | 10.28 | 6.00 | 7.25 | 12.49 |
-| Drain efficiency, code 31, % | at least 30 | 35.3 | 25.2 | 30.6 | 41.5 |
-| Drain efficiency, code 16 (stretch), % | at least 20 | 18.2 | 11.4 | 14.6 | 25.2 |
-| Amplitude deviation, % of full scale | at most 4 | 3.00 | 5.86 | 4.38 | 8.23 |
-| Phase spread, degrees | at most 12 | 5.8 | 8.7 | 10.4 | 11.1 |
-| Smallest step over its ideal size | at least 0.5 | 0.85 | 0.76 | 0.81 | 0.63 |
-| ACPR, model, dBc | at most -25 (stretch -30) | -36.7 | -33.8 | -33.6 | -35.0 |
-| Model against transistors, % of full scale | at most 3 | 0.41 | 0.72 | 0.46 | 0.63 |
-| Switch-gate duty cycle, % | 47 to 53 (own row) | 49.0 | 47.4 | 49.0 | 48.5 |
-| Test-mode segment conductance error, % | at most 5 | 0.64 | 0.96 | 0.65 | 0.42 |
-| Drawn array alone, segment conductance error, % | at most 5 | 0.60 | 0.93 | 0.71 | 0.44 |
-| Receiver phase margin, core, degrees | at least 45 | 68.0 | 73.9 | 81.2 | 65.0 |
-| Receiver start-up, core, ns | at most 1000 | 89 | 94 | 95 | 90 |
-| Receiver phase margin, drawn clkrx alone, degrees | at least 45 | 70.6 | 75.9 | 83.1 | 68.1 |
-| Receiver start-up, drawn clkrx alone, ns | at most 1000 | 89 | 95 | 96 | 90 |
-| Drain peak, V | at most 3.3 (own row) | 1.73 | 1.19 | 1.33 | 2.19 |
-| lv switch drain peak, V | at most 1.32 (own row) | 1.03 | 0.93 | 0.93 | 1.14 |
-| vcas ripple, mV | at most 100 (own row) | 36 | 29 | 31 | 43 |
+| Peak output, code 31, dBm | at least 9.5 | 10.58 | 6.56 | 7.93 | 12.72 |
+| Drain efficiency, code 31, % | at least 30 | 38.2 | 28.5 | 34.5 | 44.3 |
+| Drain efficiency, code 16 (stretch), % | at least 20 | 20.3 | 12.6 | 16.6 | 27.7 |
+| Amplitude deviation, % of full scale | at most 4 | 2.52 | 5.58 | 4.28 | 9.36 |
+| Phase spread, degrees | at most 12 | 6.2 | 10.7 | 11.5 | 12.5 |
+| Smallest step over its ideal size | at least 0.5 | 0.82 | 0.77 | 0.82 | 0.61 |
+| ACPR, model, dBc | at most -25 (stretch -30) | -36.8 | -32.8 | -33.3 | -34.6 |
+| Model against transistors, % of full scale | at most 3 | 0.47 | 0.28 | 0.49 | 0.80 |
+| Switch-gate duty cycle, % | 47 to 53 (own row) | 49.4 | 48.1 | 52.4 | 48.9 |
+| Test-mode segment conductance error, % | at most 5 | 0.53 | 0.86 | 0.73 | 0.35 |
+| Drawn array alone, segment conductance error, % | at most 5 | 0.57 | 0.87 | 0.79 | 0.38 |
+| Receiver phase margin, core, degrees | at least 45 | 67.9 | 74.0 | 81.2 | 61.9 |
+| Receiver start-up, core, ns | at most 1000 | 89 | 95 | 96 | 90 |
+| Receiver phase margin, drawn clkrx alone, degrees | at least 45 | 70.8 | 76.0 | 83.1 | 69.3 |
+| Receiver start-up, drawn clkrx alone, ns | at most 1000 | 90 | 96 | 96 | 89 |
+| Drain peak, V | at most 3.3 (own row) | 1.78 | 1.26 | 1.40 | 2.24 |
+| lv switch drain peak, V | at most 1.32 (own row) | 1.00 | 0.94 | 0.93 | 1.09 |
+| vcas ripple, mV | at most 100 (own row) | 37 | 30 | 31 | 44 |
+| vdd ripple at the pin, mV | none | 8.6 | 5.5 | 5.5 | 12.7 |
 | Drain supply current, code 0, rfclk absent, nA | at most 100000 (own row) | 15 | 18 | 0.01 | 3.3 |
 
 The logic and its flow run once, with no corner:
@@ -76,13 +77,13 @@ The logic and its flow run once, with no corner:
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.079 ns |
 
 The stress run at ff, 85 C, vdd 1.32 V and vpa 0.88 V gives an lv switch
-drain peak of 1.11 V and a drain peak of 1.97 V. Each drawn leaf has zero DRC errors
+drain peak of 1.07 V and a drain peak of 2.02 V. Each drawn leaf has zero DRC errors
 and matches its schematic in its own configuration (`signoff/array.toml`,
 `signoff/clkrx.toml`, `signoff/drivers.toml`), and each of the five planted
 faults was caught.
 
-Peak power is missed at the slow corners, drain efficiency at ss_hot, and
-linearity at ss_hot, ss_cold and ff_cold. These rows stand in
+Peak power is missed at the slow corners, drain efficiency at ss_hot,
+linearity at ss_hot, ss_cold and ff_cold, and the phase spread at ff_cold. These rows stand in
 `signoff/pending` with their figures, and their three recorded attempts and
 what limits them are in `doc/failures.rst`. Drawing the drivers cost the slow
 corners 0.3 to 0.5 dB of output power against the schematic drivers, and the
@@ -97,6 +98,20 @@ of 10.5 mW was not reached, because the `dr` nets' drawn wire and the final
 inverters' gates alone take 2.5 mW, and narrower NAND2s and first inverters
 stop the chain at the slow corners (`doc/failures.rst`, "Drive chain
 power").
+
+Every testbench now feeds vdd through one bond wire (1 nH and 0.2 ohm). With
+that feed and no decoupling, a scratch run of code 31 gave 9.58 dBm and a
+41.8 % duty cycle at tt and no settled output at ss_hot. Each of the drivers
+and the array now holds half of a split decoupling, and `vdrv`, `vcas` and the
+drivers' rails are fed from both ends. The finger merge first wrote each
+cascode as one device, which the kit's hv model gives 37 ohm of gate
+resistance against 1.5 ohm for the drawn fingers. Written as single fingers,
+the cascodes gained the slow corners about 0.5 dB and 3 points of efficiency,
+and segment 1's first inverter was widened to restore the phase over the
+codes, which still misses at ff_cold. A resistance extraction of the drain,
+vss and vcas (`make rc-check`, outside CI) costs 0.47 dB at tt, over the
+0.1 dB aimed at, and stands in `signoff/pending` with its three layout
+attempts.
 
 ## Blocks
 
@@ -209,10 +224,11 @@ stands in `signoff/pending`.
 
 `make test` is the test command of CI (`.ci/run`), which prints its wall time
 and its CPU time (user and system of every process) at the end. One code run
-takes about 48 to 64 s of CPU (`code_cpu_s`, printed by the codes testbench).
-The CI run of commit 7c8e766 took 1176 s of wall time on 8 cores and 120.4
-minutes of CPU time, under the 150 minutes that a 2-core machine allows within
-CI's 120-minute limit (`doc/failures.rst`, "CI time").
+takes about 55 to 66 s of CPU (`code_cpu_s`, printed by the codes testbench).
+The CI run of commit 454b035 took 1649 s of wall time on 8 cores, shared with
+three runs outside CI, and 138.2 minutes of CPU time, under the 150 minutes
+that a 2-core machine allows within CI's 120-minute limit (`doc/failures.rst`,
+"CI time").
 
 ## Documents
 
