@@ -9,6 +9,8 @@ import numpy as np
 import scipy.sparse
 import scipy.sparse.linalg
 
+from merge_fingers import statements
+
 
 def fail(message):
     sys.exit(f"keep_resistance: {message}")
@@ -43,16 +45,6 @@ class Nodes:
         a, b = self.find(first), self.find(second)
         if a != b:
             self.parent[b] = a
-
-
-def statements(text):
-    joined = []
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("+") and joined:
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
-        else:
-            joined.append((line_number, line))
-    return joined
 
 
 def keep(text, nets):

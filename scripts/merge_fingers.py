@@ -39,6 +39,17 @@ def number(text, line_number):
     return float(match.group(1)) * scale
 
 
+def statements(text):
+    """Each statement with continuation lines joined, with the number of its first line."""
+    joined = []
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
+        else:
+            joined.append((line_number, line))
+    return joined
+
+
 def merge(lines):
     groups = OrderedDict()
     others = []
@@ -132,14 +143,8 @@ def main():
         fail(f"cannot read {source}: {error.strerror}")
 
     # join continuation lines, then merge inside each subcircuit
-    joined = []
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("+") and joined:
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
-        else:
-            joined.append((line_number, line))
     output, body, devices = [], None, 0
-    for line_number, line in joined:
+    for line_number, line in statements(text):
         lowered = line.strip().lower()
         if lowered.startswith(".subckt"):
             output.append(line)
