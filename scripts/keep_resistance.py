@@ -29,28 +29,11 @@ def value(text, line_number):
     return float(match.group(1)) * scale[match.group(2)]
 
 
-class Nodes:
-    def __init__(self):
-        self.parent = {}
-
-    def find(self, node):
-        root = node
-        while self.parent.get(root, root) != root:
-            root = self.parent[root]
-        while node != root:
-            self.parent[node], node = root, self.parent.get(node, node)
-        return root
-
-    def join(self, first, second):
-        a, b = self.find(first), self.find(second)
-        if a != b:
-            self.parent[b] = a
-
-
 def keep(text, nets):
-    """Short every wire resistor that is not on one of nets, and return the netlist and the kept resistors."""
+    """Short every wire resistor that is not on one of nets, and return the netlist and the kept resistors.
+
+    A shorted net's nodes all take the net's own name."""
     lines = statements(text)
-    nodes = Nodes()
     kept = []
     seen = set()
     for line_number, line in lines:
@@ -69,25 +52,18 @@ def keep(text, nets):
         seen.add(net)
         if net in nets:
             kept.append((first, second, ohms))
-        else:
-            nodes.join(first, second)
     missing = sorted(set(nets) - seen)
     if missing:
         fail(f"no wire resistor on {', '.join(missing)}")
 
-    # rename every node to its joined node, and drop the shorted resistors
+    # rename every node of a shorted net to the net, and drop its resistors
     output = []
     for line_number, line in lines:
         tokens = line.split()
         if tokens and tokens[0][:1].upper() == "R" and "0" not in tokens[1:3] and net_of(tokens[1]) not in nets:
             continue
         if tokens and tokens[0][:1].upper() in {"X", "C", "R"}:
-            names = []
-            for token in tokens[1:]:
-                if "=" in token or net_of(token) in nets:
-                    names.append(token)
-                else:
-                    names.append(net_of(nodes.find(token)))
+            names = [token if "=" in token or net_of(token) in nets else net_of(token) for token in tokens[1:]]
             line = " ".join([tokens[0]] + names)
         output.append(line)
     return "\n".join(output) + "\n", kept

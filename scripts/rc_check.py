@@ -36,12 +36,12 @@ def with_array(netlist, array):
 
 
 def far_gate(text):
-    """The cascode gate node farthest from the vcas pin along the kept vcas wire, and its resistance."""
+    """The cascode gate node of the highest effective resistance to the vcas pin, and that resistance."""
     kept, gates = [], set()
-    for _, line in keep_resistance.statements(text):
+    for line_number, line in keep_resistance.statements(text):
         tokens = line.split()
         if tokens[:1] and tokens[0][:1].upper() == "R" and keep_resistance.net_of(tokens[1]) == "vcas":
-            kept.append((tokens[1], tokens[2], float(tokens[3])))
+            kept.append((tokens[1], tokens[2], keep_resistance.value(tokens[3], line_number)))
         elif CASCODE in tokens and tokens[0][:1].upper() == "X":
             drain, gate, source = tokens[1:4]
             if keep_resistance.net_of(gate) == "vcas" and all(keep_resistance.net_of(net).startswith("xcell") for net in (drain, source)):
@@ -51,13 +51,13 @@ def far_gate(text):
     return keep_resistance.farthest(kept, "vcas", sorted(gates))
 
 
-def run(name, array, env, probe=None):
+def run(name, array, env):
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text(with_array(Path(env["SIGNOFF_NETLIST"]).read_text(), array))
     log(f"rc_check: {name} run of code 31 in {folder}")
-    return codes.simulate(31, dict(env, SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder)), folder), probe
+    return codes.simulate(31, dict(env, SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder)), folder)
 
 
 def main():
@@ -76,7 +76,7 @@ def main():
 
     def deck(code, run_env, split=False, sensed=()):
         text = plain(code, run_env, split, sensed)
-        if "resistance" in run_env["SIGNOFF_DIR"]:
+        if Path(run_env["SIGNOFF_DIR"]).name == "resistance":
             text = text.replace(f"wrdata code{code}.txt ", f"wrdata code{code}.txt {probe} ", 1)
         return text
 
@@ -84,7 +84,7 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(run, "capacitance", CAPACITANCE.read_text(), env),
                 pool.submit(run, "resistance", resistance, env)]
-        tables = [job.result()[0] for job in jobs]
+        tables = [job.result() for job in jobs]
     try:
         items = [codes.measure(table, vdd, vpa) for table in tables]
         t = waveform.column(tables[1], "time")
