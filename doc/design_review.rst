@@ -225,7 +225,8 @@ schematic or the extracted array.
      - With a class-E main the Doherty crossover is not at one half of full
        amplitude, and the combiner's losses were not budgeted.
      - moderate
-     - Not built yet. The Doherty branch is later work.
+     - Not built yet. The Doherty branch is later work (``signoff/pending``,
+       row ``doherty-peak-branch``).
      - none yet
    * - 28
      - The off peak branch's nonlinear drain capacitance adds

@@ -1146,6 +1146,34 @@ The drive testbench of the drivers alone first averaged its power over cycles
 Its figure moved by up to 0.06 mW between layouts of the same circuit. It now
 averages over cycles 12 to 16, and reads 5.323 mW at tt, as a 20 ns run does.
 
+Drawing the supply decoupling and the rail feeds
+------------------------------------------------
+
+These failures were met while the decoupling, the both-end feeds and the vss
+band were drawn. Each was found by ``signoff run`` on the leaf's own
+configuration or by the build, and fixed before the leaf passed.
+
+- In the array, via3 along the vcas rails overlapped the cells' own
+  cascode-gate via stacks, and the two cut grids clashed (M4.c1, V3.a, V3.b).
+  Only via4 joins the new straps, because the cells' stacks already join
+  metal3 and metal4.
+- TopMetal1 and TopMetal2 vss plates over the array's low-loss rows and its
+  damper were over 30 um wide and needed slits (Slt.c). The TopMetal1 plate is
+  drawn in two halves, and over the damper TopMetal2 is a spine with a stripe
+  on each vss strap.
+- A vcas TopMetal2 strip ended 1.0 um from the vss strap (TM2.b), and the
+  drivers' two TopMetal2 vdd lanes ran 4.15 um apart over 360 um, where a line
+  wider than 2.5 um on a parallel run over 50 um needs 5 um (TM2.bR). The
+  strip ends 1 um sooner and the lanes lie 5.05 um apart.
+- A helper procedure of the array script named ``paint`` replaced Magic's own
+  command, which ``rect`` uses, and the script stopped. It is renamed.
+- The drivers' first lanes lay over the ck line and 66 metal4 straps crossed
+  it, which loaded ck with 127 fF against 92.6 fF. The lanes keep off the line
+  and the straps cross on metal5, which leaves 111.5 fF.
+- ``make skew`` stopped because ``scripts/drivers_rc.toml`` did not list
+  ``cells/supplydec.sp``. The cell is listed, and the Makefile rebuilds the
+  leaves' extractions when it changes.
+
 Cascode gate resistance in the merged array
 -------------------------------------------
 
