@@ -1003,6 +1003,12 @@ CI run of commit 454b035 took 138.2 minutes of CPU time, 12 minutes under the
 bound. Its 1649 s of wall time shared the 8 cores with two resistance checks
 and a code-step run outside CI. The drive testbench now takes about 3.6
 minutes of CPU at tt (``signoff sim`` of the drivers alone).
+A second CI run, of commit 9f6b4dc (the same design, with the scripts
+refactored and the records added), ran on an otherwise idle machine and took
+146.1 minutes of CPU time and 1417 s of wall time, with the same figures.
+That leaves 3.9 minutes under the bound, so the next additions to CI must
+first save CPU elsewhere, for example in the planted model fault's rerun of
+the codes testbench at four corners.
 
 Joining the drivers to the array
 --------------------------------

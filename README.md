@@ -226,9 +226,11 @@ stands in `signoff/pending`.
 and its CPU time (user and system of every process) at the end. One code run
 takes about 55 to 66 s of CPU (`code_cpu_s`, printed by the codes testbench).
 The CI run of commit 454b035 took 1649 s of wall time on 8 cores, shared with
-three runs outside CI, and 138.2 minutes of CPU time, under the 150 minutes
-that a 2-core machine allows within CI's 120-minute limit (`doc/failures.rst`,
-"CI time").
+three runs outside CI, and 138.2 minutes of CPU time. A second run, of commit
+9f6b4dc, on an otherwise idle machine took 1417 s and 146.1 minutes, with the
+same figures. Both are under the 150 minutes that a 2-core machine allows
+within CI's 120-minute limit, the second by only 3.9 minutes
+(`doc/failures.rst`, "CI time").
 
 ## Documents
 
