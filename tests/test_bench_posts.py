@@ -28,23 +28,28 @@ def write_table(path, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def write_testmode(path, senses, states, vdd=1.2, force_drop=0.1):
-    # one flat reading in each 20 ns slot
-    t = np.linspace(0, 120e-9, 2401)
-    slot = np.minimum((t // 20e-9).astype(int), 5)
-    state = np.array(states)[slot]
+def write_testmode(path, senses, states, vdd=1.2, force_drop=0.1, period=50e-9, settle=0.0, early_senses=None):
+    # test_clk rises at every multiple of the period, and each slot holds one state
+    t = np.arange(0, 6 * period, 0.1e-9)
+    slot = np.minimum((t // period).astype(int), 5)
+    since_edge = t - slot * period
     columns = {"time": t}
+    columns["v(test_clk)"] = np.where((slot > 0) & (since_edge < period / 2), vdd, 0.0)
+    state = np.array(states)[slot]
     for bit in range(3):
         columns[f"v(seg{bit})"] = vdd * ((state >> bit) & 1)
-    sense = np.array(senses)[slot]
+
+    # sense holds early_senses until settle after each edge
+    early = np.array(senses if early_senses is None else early_senses)[slot]
+    sense = np.where(since_edge < settle, early, np.array(senses)[slot])
     columns["v(force)"] = sense + force_drop
     columns["v(sense)"] = sense
     columns["v(drain)"] = sense
     write_table(path, columns)
 
 
-def run_testmode(tmp_path, monkeypatch, capsys, senses, states=(0, 1, 2, 3, 4, 0), force_drop=0.1):
-    write_testmode(tmp_path / "testmode.txt", senses, states, force_drop=force_drop)
+def run_testmode(tmp_path, monkeypatch, capsys, senses, states=(0, 1, 2, 3, 4, 0), **shape):
+    write_testmode(tmp_path / "testmode.txt", senses, states, **shape)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     load("testmode_post").main()
@@ -98,6 +103,48 @@ def test_testmode_refuses_force_at_compliance(tmp_path, monkeypatch, capsys):
     module = load("testmode_post")
     with pytest.raises(MeasureError, match="compliance"):
         run_testmode(tmp_path, monkeypatch, capsys, exact_senses(module.FINGERS, 0.5e-3), force_drop=0.97)
+
+
+def test_testmode_reads_at_the_strobe(tmp_path, monkeypatch, capsys):
+    print("testmode post: segment 1 reads 30 % high until 35 ns after its edge, which the strobe at 40 ns must not see")
+    module = load("testmode_post")
+    senses = exact_senses(module.FINGERS, 0.5e-3)
+    early = list(senses)
+    early[1] *= 1.3
+    figures = run_testmode(tmp_path, monkeypatch, capsys, senses, settle=35e-9, early_senses=early)
+    assert figures["ratio_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_testmode_sees_an_unsettled_strobe(tmp_path, monkeypatch, capsys):
+    print("testmode post: segment 1 reads 30 % high until 45 ns after its edge, which the strobe at 40 ns must see")
+    module = load("testmode_post")
+    senses = exact_senses(module.FINGERS, 0.5e-3)
+    early = list(senses)
+    early[1] *= 1.3
+    figures = run_testmode(tmp_path, monkeypatch, capsys, senses, settle=45e-9, early_senses=early)
+    share = module.FINGERS[0] / sum(module.FINGERS)
+    expected = 100 * (1 - (1 / 1.3) / (1 + (1 / 1.3 - 1) * share))
+    assert figures["ratio_error_pct"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_testmode_refuses_a_clock_faster_than_the_strobe(tmp_path, monkeypatch, capsys):
+    print("testmode post: test_clk at 50 MHz, whose next edge comes before the strobe, must fail")
+    module = load("testmode_post")
+    with pytest.raises(MeasureError, match="before the strobe"):
+        run_testmode(tmp_path, monkeypatch, capsys, exact_senses(module.FINGERS, 0.5e-3), period=20e-9)
+
+
+def test_testmode_refuses_missing_clock_edges(tmp_path, monkeypatch, capsys):
+    print("testmode post: a table that ends before the wrap to none must fail")
+    module = load("testmode_post")
+    path = tmp_path / "testmode.txt"
+    write_testmode(path, exact_senses(module.FINGERS, 0.5e-3), (0, 1, 2, 3, 4, 0))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2300]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(MeasureError, match="rises 4 times"):
+        module.main()
 
 
 def test_testmode_missing_file(tmp_path, monkeypatch):
