@@ -25,7 +25,7 @@ xten test_en ten_in vctl 0 sg13g2_buf_1
 vten ten_in 0 pwl(0 0 2n 0 2.05n {vdd})
 xtck test_clk tck_in vctl 0 sg13g2_buf_1
 * test_clk at 20 MHz as a PWL
-* ngspice's pulse source can take a period's first corner for the end of the period before and set a breakpoint a rounding error later, which stopped some samples at an edge with a timestep too small.
+* Write the edges out, because the pulse source stopped some samples at an edge with a timestep too small and the same edges as a PWL did not.
 vtck tck_in 0 pwl(0 0
 + 50n 0 50.05n {vdd} 75n {vdd} 75.05n 0
 + 100n 0 100.05n {vdd} 125n {vdd} 125.05n 0

@@ -151,10 +151,11 @@ Operating conditions
      -
      - 600
      - MS/s
-   * - test_clk
+   * - test_clk, with ``sense`` read at least 40 ns after its rising edge
+       into at most 0.5 pF and at least 1 Mohm
      -
      -
-     - 50
+     - 20
      - MHz
 
 The load network is off chip: a dc-feed inductor L_D of 1.2 nH from ``vpa``
@@ -242,20 +243,47 @@ Test mode reads each segment's conductance without an RF clock, so that you
 can screen the array on a tester. Leave ``vpa`` open and raise ``test_en``.
 ``hold`` then forces the clock high, the decoder is bypassed, and no cell
 conducts until the first rising edge of ``test_clk``. Each rising edge selects
-the next segment (1, 2, 3, 4, then none). While ``seg`` is not 0, force 1 mA
-into ``force`` with at most 1 V of compliance and read ``sense``. The
-segment's conductance is 1 mA over the sensed voltage, and the four
-conductances stand in the ratio of the segments' fingers (80, 120, 152 and
-252). ``test_rst_n`` low, or any change of ``test_en``, returns the sequencer
-to none at once.
+the next segment (1, 2, 3, 4, then none). Force 1 mA into ``force`` and read
+``sense`` under the tester conditions below, which the test-mode testbench
+simulates at every corner. The segment's conductance is 1 mA over the sensed
+voltage, and the four conductances stand in the ratio of the segments'
+fingers (80, 120, 152 and 252). ``test_rst_n`` low, or any change of
+``test_en``, returns the sequencer to none at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - ``test_clk``
+     - at most 20 MHz
+   * - Strobe on ``sense``
+     - from 40 ns after the rising edge of ``test_clk`` to the next rising
+       edge
+   * - Load on ``sense``
+     - at most 0.5 pF, at least 1 Mohm
+   * - Force
+     - 1 mA with at most 1 V of compliance, which may stay on while ``seg``
+       is 0
+
+While ``seg`` is 0 a force source that stays on sits at its compliance, and
+``drain`` and ``sense`` rise until the test gates cut off. ``sense`` reaches
+the drain through two 2 um hv devices in series, the inner one gated from
+vdd, so segment 1 must pull the pin down from there. In the test-mode
+testbench on commit eb524bd, ``sense`` stood at 0.30 to 0.63 V at the first
+edge over the corners, and segment 1 came within 0.1 % of its reading 14 ns
+after the edge at ff_cold and 22 to 28 ns after it at ss_hot. Read at 40 ns,
+the worst segment of 12 mismatch samples was 0.84 % off its ratio (ss_hot),
+against at most 5 %. An earlier strobe reads segment 1 high.
 
 Electrical characteristics
 --------------------------
 
 Every figure below comes from the CI run of commit 454b035 (``signoff run``
 on each configuration in ``.ci/run``), unless it names ``make ramp`` or
-``make ring``, which ran on the same commit. Min
-and max are taken over the four corners of the table below, and typ is the
+``make ring``, which ran on the same commit. The test-mode row comes from
+``signoff sim signoff/bowdac.toml testmode`` at each corner on commit
+eb524bd. Min and max are taken over the four corners of the table below, and typ is the
 tt corner. The source column says what was simulated. "Extracted" means the
 whole core with its three drawn leaves extracted, "extracted leaf" one leaf
 alone in its own configuration, and "model" the real-number model fitted at
@@ -391,10 +419,11 @@ as its synthesised netlist of standard cells, which is not extracted.
      - at most 8
      - extracted
    * - Test-mode segment conductance against its design ratio
-     - worst of 12 mismatch samples
+     - worst of 12 mismatch samples, ``test_clk`` at 20 MHz, ``sense`` read
+       40 ns after the edge into 0.5 pF and 1 Mohm
      - 0.35
-     - 0.53
-     - 0.86
+     - 0.52
+     - 0.84
      - %
      - at most 5
      - extracted

@@ -67,8 +67,9 @@ schematic or the extracted array.
    * - 6
      - Test mode had no "none" state and no current path for the forced 1 mA.
      - serious
-     - ``seg[2:0]`` reads 0 for none. The testbench forces 1 mA only while
-       ``seg`` is not 0, with 1 V of compliance. The post script checks
+     - ``seg[2:0]`` reads 0 for none. The testbench forces 1 mA with 1 V of
+       compliance throughout test mode, and while ``seg`` is 0 the source
+       sits at its compliance. The post script checks
        ``seg`` in all five states and refuses a reading with ``seg`` at 0,
        ``sense`` above 0.2 V, or ``force`` above 0.98 V, where the source no
        longer delivers 1 mA.
@@ -298,3 +299,9 @@ schematic or the extracted array.
        estimate of the worst skew fell from 6.8 to 1.9 ps.
      - ``make skew`` on commit 7c8e766; ``codes.pm_spread_deg`` at every
        corner, CI run of commit 7c8e766
+   * - 36
+     - A tester's 0.5 pF on ``sense`` at 50 MHz left segment 1 up to 9.2 %
+       off its ratio at ss_hot.
+     - moderate
+     - ``test_clk`` at most 20 MHz, ``sense`` read 40 ns after the edge.
+     - ``testmode.ratio_error_pct``, every corner

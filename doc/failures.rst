@@ -1359,3 +1359,45 @@ at the pin and 377 mV at the far gate, and ``CORNER=ff_cold`` 12.58 against
 12.14 dBm (-0.44 dB, 43.7 to 38.9 %) with 211 and 544 mV. The 0.1 dB aim is
 not met, and the row ``wire-resistance`` in ``signoff/pending`` holds these
 figures.
+
+Test-mode reading into a tester's pin
+-------------------------------------
+
+The test-mode testbench first read ``sense`` 1 ns before each ``test_clk``
+edge at 50 MHz, with 1 Gohm and no capacitance on it, and forced 1 mA only
+while ``seg`` was not 0. A tester's pin adds about 0.5 pF, and a static
+force source stays on through the states in which no segment conducts. With
+0.5 pF and 1 Mohm on ``sense``, the force on from test-mode entry, and
+``sense`` read 2.4 ns before each next edge at 50 MHz, the worst segment at
+ss_hot read 7.95 to 9.19 % off its design ratio over the 12 mismatch samples
+(``signoff sim signoff/bowdac.toml testmode --corner ss_hot`` on that
+testbench, which was not committed), against at most 5 %. In sample 1
+segment 1 read 28.96 mV where it settles at 26.06 mV.
+
+While ``seg`` is 0 the force source sits at its compliance, and the drain and
+``sense`` rise until the test gates cut off. When segment 1 conducts, the
+drain falls to 26 mV at once, but the pin must discharge through the two
+2 um hv sense devices in series, and the inner one is gated from ``tg_en`` at
+vdd. Scratch runs with ``test_clk`` at 5 MHz and the same pin (the nominal
+models and one mismatch seed a corner) found segment 1 within 0.1 % of its
+settled reading 14 ns after the edge at ff_cold and 22 to 26 ns after it at
+tt, ss_hot and ss_cold. With the force on only while ``seg`` was not 0,
+``sense`` started near 0 V and every corner read within 0.6 % of its ratio
+from 15 ns after the edge. The drawn array holds its ratio (``segments``), so
+only the strobe was early.
+
+No circuit change was made. ``test_clk`` is limited to 20 MHz and ``sense``
+is read at least 40 ns after the edge that selects the segment, and the
+testbench (commit eb524bd) runs exactly there, with the pin on ``sense`` and
+the force on throughout. ``signoff sim signoff/bowdac.toml testmode`` at each
+corner gave 0.52 % at tt, 0.84 % at ss_hot, 0.72 % at ss_cold and 0.35 % at
+ff_cold (worst of 12 samples), with segment 1 within 0.1 % of its reading
+22 to 28 ns after the edge at ss_hot.
+
+The first runs at 20 MHz stopped 3 of the 12 ss_hot samples and 2 of the 12
+ff_cold samples at the 150 ns edge with a timestep too small, also under a
+1 ns step limit. The same edges written as a PWL ran every one of those
+samples and both full corners, so the failure follows ngspice's pulse
+source, whose period arithmetic was not traced further. One ss_hot sample
+with the PWL read within 0.02 % of a run at reltol 1e-4 with a 0.1 ns step
+limit.

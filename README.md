@@ -41,7 +41,10 @@ each corner. These rows hold at the typical corner alone:
 | Drain peak through the code steps | at most 3.3 V (own row) | 1.96 V |
 
 The other rows hold at every corner. The test-mode and segment figures are the
-worst of 12 mismatch samples.
+worst of 12 mismatch samples. The test-mode testbench reads `sense` through a
+tester's pin (0.5 pF and 1 Mohm) 40 ns after each `test_clk` edge at 20 MHz,
+and its figures come from `signoff sim signoff/bowdac.toml testmode` at each
+corner on commit eb524bd.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -54,7 +57,7 @@ worst of 12 mismatch samples.
 | ACPR, model, dBc | at most -25 (stretch -30) | -36.8 | -32.8 | -33.3 | -34.6 |
 | Model against transistors, % of full scale | at most 3 | 0.47 | 0.28 | 0.49 | 0.80 |
 | Switch-gate duty cycle, % | 47 to 53 (own row) | 49.4 | 48.1 | 52.4 | 48.9 |
-| Test-mode segment conductance error, % | at most 5 | 0.53 | 0.86 | 0.73 | 0.35 |
+| Test-mode segment conductance error, % | at most 5 | 0.52 | 0.84 | 0.72 | 0.35 |
 | Drawn array alone, segment conductance error, % | at most 5 | 0.57 | 0.87 | 0.79 | 0.38 |
 | Receiver phase margin, core, degrees | at least 45 | 67.9 | 74.0 | 81.2 | 61.9 |
 | Receiver start-up, core, ns | at most 1000 | 89 | 95 | 96 | 90 |
@@ -190,12 +193,12 @@ arm of 2.61 nH and 4.14 pF, and 1.93 pF across the 50 ohm port, each at Q = 20.
   defined level, and enabled cells conduct DC from `vpa` through L_D.
 - Allow about 13 ns after `rfclk` starts before you rely on the output
   amplitude at the slow corners, while the receiver's bias settles.
-- In test mode the tester leaves `vpa` open, forces 1 mA into `force` only
-  while `seg` is not 0 (with at most 1 V of compliance) and reads `sense`.
-  Segment conductance is 1 mA over the sensed voltage. Each rising edge of
-  `test_clk` selects the next segment (1, 2, 3, 4, then none). After
-  `test_rst_n`, and whenever `test_en` changes, no cell conducts and `seg`
-  reads 0.
+- In test mode the tester leaves `vpa` open and forces 1 mA into `force`
+  with at most 1 V of compliance. Each rising edge of `test_clk` selects the
+  next segment (1, 2, 3, 4, then none), at up to 20 MHz. Read `sense` at
+  least 40 ns after the edge, with at most 0.5 pF and at least 1 Mohm on it.
+  Segment conductance is 1 mA over the sensed voltage. After `test_rst_n`,
+  and whenever `test_en` changes, no cell conducts and `seg` reads 0.
 
 ## Building and testing
 
