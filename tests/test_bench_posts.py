@@ -105,26 +105,18 @@ def test_testmode_refuses_force_at_compliance(tmp_path, monkeypatch, capsys):
         run_testmode(tmp_path, monkeypatch, capsys, exact_senses(module.FINGERS, 0.5e-3), force_drop=0.97)
 
 
-def test_testmode_reads_at_the_strobe(tmp_path, monkeypatch, capsys):
-    print("testmode post: segment 1 reads 30 % high until 35 ns after its edge, which the strobe at 40 ns must not see")
+@pytest.mark.parametrize("settle, seen", [(35e-9, False), (45e-9, True)])
+def test_testmode_strobe(tmp_path, monkeypatch, capsys, settle, seen):
+    print(f"testmode post: segment 1 reads 30 % high until {settle * 1e9:.0f} ns after its edge, "
+          f"which the strobe at 40 ns must {'see' if seen else 'not see'}")
     module = load("testmode_post")
     senses = exact_senses(module.FINGERS, 0.5e-3)
     early = list(senses)
     early[1] *= 1.3
-    figures = run_testmode(tmp_path, monkeypatch, capsys, senses, settle=35e-9, early_senses=early)
-    assert figures["ratio_error_pct"] == pytest.approx(0.0, abs=1e-6)
-
-
-def test_testmode_sees_an_unsettled_strobe(tmp_path, monkeypatch, capsys):
-    print("testmode post: segment 1 reads 30 % high until 45 ns after its edge, which the strobe at 40 ns must see")
-    module = load("testmode_post")
-    senses = exact_senses(module.FINGERS, 0.5e-3)
-    early = list(senses)
-    early[1] *= 1.3
-    figures = run_testmode(tmp_path, monkeypatch, capsys, senses, settle=45e-9, early_senses=early)
+    figures = run_testmode(tmp_path, monkeypatch, capsys, senses, settle=settle, early_senses=early)
     share = module.FINGERS[0] / sum(module.FINGERS)
-    expected = 100 * (1 - (1 / 1.3) / (1 + (1 / 1.3 - 1) * share))
-    assert figures["ratio_error_pct"] == pytest.approx(expected, rel=1e-4)
+    expected = 100 * (1 - (1 / 1.3) / (1 + (1 / 1.3 - 1) * share)) if seen else 0.0
+    assert figures["ratio_error_pct"] == pytest.approx(expected, rel=1e-4, abs=1e-6)
 
 
 def test_testmode_refuses_a_clock_faster_than_the_strobe(tmp_path, monkeypatch, capsys):
