@@ -283,7 +283,8 @@ Every figure below comes from the CI run of commit 454b035 (``signoff run``
 on each configuration in ``.ci/run``), unless it names ``make ramp`` or
 ``make ring``, which ran on the same commit. The test-mode row comes from
 ``signoff sim signoff/bowdac.toml testmode`` at each corner on commit
-eb524bd. Min and max are taken over the four corners of the table below, and typ is the
+eb524bd, and the CI run of commit 134a6b5 reproduced it. Min and max are
+taken over the four corners of the table below, and typ is the
 tt corner. The source column says what was simulated. "Extracted" means the
 whole core with its three drawn leaves extracted, "extracted leaf" one leaf
 alone in its own configuration, and "model" the real-number model fitted at

@@ -1008,7 +1008,13 @@ refactored and the records added), ran on an otherwise idle machine and took
 146.1 minutes of CPU time and 1417 s of wall time, with the same figures.
 That leaves 3.9 minutes under the bound, so the next additions to CI must
 first save CPU elsewhere, for example in the planted model fault's rerun of
-the codes testbench at four corners.
+the codes testbench at four corners. With the test-mode testbench at 20 MHz
+through a tester's pin, the CI run of commit 134a6b5 took 112.0 minutes of
+CPU time and 1081 s of wall time on an otherwise idle machine, with every
+other figure as before. The twelve test-mode runs at ss_hot take 486 s of
+user time against 585 s for the testbench before it (``signoff sim`` alone
+on the machine), which explains only part of the fall. The rest was not traced, so the 146.1 minutes
+above still stand as the highest CPU time seen.
 
 Joining the drivers to the array
 --------------------------------

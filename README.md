@@ -233,7 +233,9 @@ three runs outside CI, and 138.2 minutes of CPU time. A second run, of commit
 9f6b4dc, on an otherwise idle machine took 1417 s and 146.1 minutes, with the
 same figures. Both are under the 150 minutes that a 2-core machine allows
 within CI's 120-minute limit, the second by only 3.9 minutes
-(`doc/failures.rst`, "CI time").
+(`doc/failures.rst`, "CI time"). The CI run of commit 134a6b5, with the
+test-mode testbench at 20 MHz, took 1081 s and 112.0 minutes on an otherwise
+idle machine, and reproduced the test-mode figures above.
 
 ## Documents
 
