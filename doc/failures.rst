@@ -1013,8 +1013,8 @@ through a tester's pin, the CI run of commit 134a6b5 took 112.0 minutes of
 CPU time and 1081 s of wall time on an otherwise idle machine, with every
 other figure as before. The twelve test-mode runs at ss_hot take 486 s of
 user time against 585 s for the testbench before it (``signoff sim`` alone
-on the machine), which explains only part of the fall. The rest was not traced, so the 146.1 minutes
-above still stand as the highest CPU time seen.
+on the machine), which explains only part of the fall. The rest was not
+traced, so the 146.1 minutes above still stand as the highest CPU time seen.
 
 Joining the drivers to the array
 --------------------------------
@@ -1400,9 +1400,9 @@ corner gave 0.52 % at tt, 0.84 % at ss_hot, 0.72 % at ss_cold and 0.35 % at
 ff_cold (worst of 12 samples), with segment 1 within 0.1 % of its reading
 22 to 28 ns after the edge at ss_hot.
 
-The first runs at 20 MHz stopped 3 of the 12 ss_hot samples and 2 of the 12
-ff_cold samples at the 150 ns edge with a timestep too small, also under a
-1 ns step limit. The same edges written as a PWL ran every one of those
+The first runs at 20 MHz stopped 3 of the 12 ss_hot samples at the 150 ns
+edge with a timestep too small under the 2 ns step limit, and 2 of the 12
+ff_cold samples at the same edge under a 1 ns limit. The same edges written as a PWL ran every one of those
 samples and both full corners, so the failure follows ngspice's pulse
 source, whose period arithmetic was not traced further. One ss_hot sample
 with the PWL read within 0.02 % of a run at reltol 1e-4 with a 0.1 ns step
