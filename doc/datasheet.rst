@@ -172,15 +172,19 @@ Usage rules
   cells conduct DC from ``vpa`` through L_D.
 - Change ``code`` once a code period. The code-to-``en`` path of the
   control logic closes within 1.0 ns at the slow corner, which leaves the
-  rest of a 600 MS/s period to the drivers. The output settles within 4 RF
-  cycles of a code step.
+  rest of a 600 MS/s period to the drivers. The output settles to within
+  5 % of full scale within 3 RF cycles of a code step. Within half an LSB, a
+  full-scale fall takes longer than one 600 MS/s code period (4 RF cycles).
 - Feed ``vcas`` through no more than 5 ohm and 1 nH. The cascodes exchange
   tens of mA with ``vcas`` every RF cycle, and about 100 pF of on-chip
   decoupling carries it.
 - Feed ``vdd`` through no more than one bond wire (1 nH and 0.2 ohm). The
   on-chip decoupling carries each cycle's charge and damps the bond wire's
-  ring. Every testbench takes ``vss`` as ideal, so give ``vss`` at least as
-  low an impedance as ``vdd``.
+  ring. Every testbench takes ``vss`` as ideal. The switch current returns
+  through ``vss``, so its impedance must be far below that of the ``vdd``
+  feed. With ``vss`` on one bond wire like the ``vdd`` feed (1 nH and
+  0.2 ohm), the output at code 31 falls below 9.5 dBm at tt and the curve
+  bends beyond 4 % of full scale.
 
 Supplies and decoupling
 -----------------------
@@ -412,7 +416,7 @@ as its synthesised netlist of standard cells, which is not extracted.
      - 47 to 53
      - extracted
    * - Settling after a code step
-     - through ``ctrl``
+     - through ``ctrl``, to within 5 % of full scale
      -
      - 3
      -

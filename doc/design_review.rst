@@ -6,11 +6,12 @@ specification and the plan. A second reading of the plan added three cases
 (rows 11 to 13), and the review of the plan's second revision, which added the
 switch-gate duty cycle and the overdrive regulator, added rows 14 to 18. The
 review of the fourth revision (the drive chain, the joined macro and the
-Doherty branch) and of the drawn leaves added rows 24 to 35. Rows 19 to 23
-belong to the review of the third revision and are not in this table yet. The
-table keeps each failing case, its severity, the fix as built, and the test or
-run that now covers it. Each quoted figure names whether it comes from the
-schematic or the extracted array.
+Doherty branch) and of the drawn leaves added rows 24 to 35, and a later
+reading of the test mode and the usage rules added rows 36 and 37. Rows 19 to
+23 belong to the review of the third revision and are not in this table yet.
+The table keeps each failing case, its severity, the fix as built, and the
+test or run that now covers it. Each quoted figure names whether it comes from
+the schematic or the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -305,3 +306,10 @@ schematic or the extracted array.
      - moderate
      - ``test_clk`` at most 20 MHz, ``sense`` read 40 ns after the edge.
      - ``testmode.ratio_error_pct``, every corner
+   * - 37
+     - The usage rules asked ``vss`` only to match ``vdd`` and gave the
+       code-step settling no band.
+     - moderate
+     - ``vss`` must sit far below the ``vdd`` feed. Settling is read to 5 %
+       of full scale.
+     - ``step.settle_cycles`` at tt, none for ``vss``

@@ -37,7 +37,7 @@ each corner. These rows hold at the typical corner alone:
 |---|---|---|
 | Driver and clock power, code 31, whole core | at most 12 mW | 11.59 mW |
 | Driver power, drawn drivers alone (`drive`) | at most 12 mW | 5.38 mW |
-| Code-step settling through the decoder | at most 8 RF cycles | 3 cycles |
+| Code-step settling through the decoder, to within 5 % of full scale | at most 8 RF cycles | 3 cycles |
 | Drain peak through the code steps | at most 3.3 V (own row) | 1.96 V |
 
 The other rows hold at every corner. The test-mode and segment figures are the
