@@ -151,8 +151,7 @@ Operating conditions
      -
      - 600
      - MS/s
-   * - test_clk, with ``sense`` read at least 40 ns after its rising edge
-       into at most 0.5 pF and at least 1 Mohm
+   * - test_clk
      -
      -
      - 20

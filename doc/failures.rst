@@ -1015,6 +1015,10 @@ other figure as before. The twelve test-mode runs at ss_hot take 486 s of
 user time against 585 s for the testbench before it (``signoff sim`` alone
 on the machine), which explains only part of the fall. The rest was not
 traced, so the 146.1 minutes above still stand as the highest CPU time seen.
+The CI run of commit 1ada36f, which changed documents only, took 129.1
+minutes of CPU time and 1199 s of wall time with no other run of the project
+on the machine. The same testbenches thus vary by at least 15 % in CPU time
+from one CI run to the next.
 
 Joining the drivers to the array
 --------------------------------
@@ -1402,8 +1406,8 @@ ff_cold (worst of 12 samples), with segment 1 within 0.1 % of its reading
 
 The first runs at 20 MHz stopped 3 of the 12 ss_hot samples at the 150 ns
 edge with a timestep too small under the 2 ns step limit, and 2 of the 12
-ff_cold samples at the same edge under a 1 ns limit. The same edges written as a PWL ran every one of those
-samples and both full corners, so the failure follows ngspice's pulse
-source, whose period arithmetic was not traced further. One ss_hot sample
-with the PWL read within 0.02 % of a run at reltol 1e-4 with a 0.1 ns step
-limit.
+ff_cold samples at the same edge under a 1 ns limit. The same edges written
+as a PWL ran every one of those samples and both full corners, so the
+failure follows ngspice's pulse source, whose period arithmetic was not
+traced further. One ss_hot sample with the PWL read within 0.02 % of a run
+at reltol 1e-4 with a 0.1 ns step limit.

@@ -235,7 +235,8 @@ same figures. Both are under the 150 minutes that a 2-core machine allows
 within CI's 120-minute limit, the second by only 3.9 minutes
 (`doc/failures.rst`, "CI time"). The CI run of commit 134a6b5, with the
 test-mode testbench at 20 MHz, took 1081 s and 112.0 minutes on an otherwise
-idle machine, and reproduced the test-mode figures above.
+idle machine, and reproduced the test-mode figures above. The CI run of
+commit 1ada36f, which changed documents only, took 1199 s and 129.1 minutes.
 
 ## Documents
 
